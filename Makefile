@@ -1,0 +1,50 @@
+# ============================================================================
+# Makefile     benches, model, logic and sign-off of sram16x16
+# ============================================================================
+CONFIG  ?= signoff/sram16x16.toml
+CORNER  ?= typical
+JOBS    ?= 8
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: all build strike pattern mc wake core model unit signoff test clean
+
+all: build
+
+include rtl/logic.mk
+
+# ----------------------------------------------------------------------------
+# Build from source
+# ----------------------------------------------------------------------------
+build: sequencer-vvp sequencer-cells
+
+# ----------------------------------------------------------------------------
+# One bench at one corner
+# ----------------------------------------------------------------------------
+strike pattern wake: build
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS) --out build/sim/$@
+
+mc:
+	$(SIGNOFF) sim $(CONFIG) mc --corner $(CORNER) -j $(JOBS) --out build/sim/mc
+
+model: build
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) -j $(JOBS) --out build/sim/model
+
+# The column is not drawn yet; the target fails rather than pretend.
+core:
+	@echo "core: the column layout is not drawn yet (signoff/pending, column-layout)" >&2
+	@exit 1
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+test: build unit signoff
+
+clean:
+	rm -rf build

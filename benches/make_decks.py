@@ -1,0 +1,372 @@
+#!/usr/bin/env python3
+# ============================================================================
+# make_decks.py     writes the whole-macro benches from cycle lists
+# ============================================================================
+"""Write benches/pattern.sp, power.sp, wake.sp and idle.sp.
+
+Each bench is a list of clock cycles. The script turns the list into PWL
+stimuli, each fed to the macro through a kit buffer, and into the measures
+that judge the run. Run it after changing a sequence and commit its output.
+"""
+
+import argparse
+from dataclasses import dataclass, field
+from pathlib import Path
+
+WORDS = 16
+BITS = 16
+PERIOD_NS = 10.0
+EDGE_NS = 0.1
+FIRST_RISE_NS = 5.0
+WAKE_CYCLES = 12
+
+# ----------------------------------------------------------------------------
+# Cycle description
+# ----------------------------------------------------------------------------
+
+
+@dataclass
+class Cycle:
+    """Inputs sampled at one rising CLK edge, and what to check after it."""
+
+    read: bool = False
+    write: bool = False
+    address: int = 0
+    data: int = 0
+    pd: bool = False
+    rstn: bool = True
+    eclr: int = 0
+    expect: int | None = None
+    strike: tuple | None = None
+    checks: list = field(default_factory=list)
+
+
+def rise_ns(index):
+    return FIRST_RISE_NS + index * PERIOD_NS
+
+
+def checkerboard(word):
+    return sum(((word + bit) % 2) << bit for bit in range(BITS))
+
+
+def inverse(value):
+    return ~value & ((1 << BITS) - 1)
+
+
+# ----------------------------------------------------------------------------
+# Sequences
+# ----------------------------------------------------------------------------
+
+
+def power_up():
+    """Reset low, then a release of power-down and the wake count."""
+    cycles = [Cycle(rstn=False, pd=True) for _ in range(2)]
+    cycles += [Cycle(pd=True)]
+    cycles += [Cycle() for _ in range(WAKE_CYCLES + 4)]
+    return cycles
+
+
+def pattern_sequence():
+    memory = [0] * WORDS
+    cycles = power_up()
+    cycles[-1].checks.append(("no_flags", "wake"))
+
+    for phase in (checkerboard, lambda word: inverse(checkerboard(word))):
+        for word in range(WORDS):
+            memory[word] = phase(word)
+            cycles.append(Cycle(write=True, address=word, data=memory[word]))
+            if word % 8 == 7:
+                cycles.append(Cycle())
+        for word in range(WORDS):
+            cycles.append(Cycle(read=True, address=word, expect=memory[word]))
+            if word % 8 == 7:
+                cycles.append(Cycle())
+    cycles.append(Cycle())
+    cycles[-1].checks.append(("no_flags", "pattern"))
+
+    # strike on a holding cell, then read the flipped word back
+    word, bit = 5, 3
+    stored = (memory[word] >> bit) & 1
+    cycles.append(Cycle(strike=(word, bit, stored, 50e-15)))
+    cycles += [Cycle() for _ in range(5)]
+    cycles[-1].checks.append(("flag_set", bit))
+    memory[word] ^= 1 << bit
+    cycles.append(Cycle(read=True, address=word, expect=memory[word]))
+    cycles.append(Cycle(eclr=1 << bit))
+    cycles += [Cycle() for _ in range(3)]
+    cycles[-1].checks.append(("no_flags", "after clear"))
+    return cycles
+
+
+def power_sequence():
+    cycles = power_up()
+    for word in range(4):
+        cycles.append(Cycle(write=True, address=word, data=checkerboard(word)))
+    start = len(cycles)
+    for index in range(8):
+        word = index % 4
+        if index % 2:
+            cycles.append(Cycle(write=True, address=word, data=inverse(checkerboard(word))))
+        else:
+            cycles.append(Cycle(read=True, address=word))
+    cycles[start].checks.append(("power_from", "active"))
+    cycles[-1].checks.append(("power_to", "active"))
+    cycles += [Cycle(pd=True) for _ in range(10)]
+    cycles[-6].checks.append(("power_from", "pd"))
+    cycles[-1].checks.append(("power_to", "pd"))
+    return cycles
+
+
+def wake_sequence():
+    cycles = power_up()
+    word, other = 9, 6
+    cycles.append(Cycle(write=True, address=word, data=checkerboard(word)))
+    cycles.append(Cycle(write=True, address=other, data=inverse(checkerboard(word))))
+    cycles.append(Cycle(read=True, address=other, expect=inverse(checkerboard(word))))
+    cycles += [Cycle(pd=True) for _ in range(4)]
+    cycles[-1].checks.append(("wake_edge", None))
+    # a read is requested on every edge; the first one after READY counts
+    for _ in range(WAKE_CYCLES + 4):
+        cycles.append(Cycle(read=True, address=word))
+    cycles[-1].checks.append(("wake_data", checkerboard(word)))
+    cycles += [Cycle() for _ in range(6)]
+    cycles[-1].checks.append(("no_flags", "wake"))
+    return cycles
+
+
+def idle_sequence(idle_ns=2000.0):
+    cycles = power_up()
+    for word in range(WORDS):
+        cycles.append(Cycle(write=True, address=word, data=checkerboard(word)))
+    cycles.append(Cycle())
+    cycles[-1].checks.append(("no_flags", "before idle"))
+    cycles += [Cycle() for _ in range(int(idle_ns / PERIOD_NS))]
+    cycles[-1].checks.append(("no_flags", "idle"))
+    return cycles
+
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+
+class Wave:
+    """A PWL waveform built from level changes with 100 ps edges."""
+
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    def set(self, time_ns, level):
+        last_time, last_level = self.points[-1]
+        if level == last_level:
+            return
+        start = max(time_ns, last_time + 1e-3)
+        self.points.append((start, last_level))
+        self.points.append((start + EDGE_NS, level))
+
+    def pwl(self, supply):
+        words = []
+        for time_ns, level in self.points:
+            words.append(f"{time_ns:.3f}n {supply if level else '0'}")
+        return " ".join(words)
+
+
+def stimulus(cycles):
+    """PWL waves for every macro input; inputs change half a period early."""
+    waves = {"CLK": Wave(0), "RSTN": Wave(0), "PD": Wave(1), "CEN": Wave(1), "WEN": Wave(1)}
+    waves |= {f"A{bit}": Wave(0) for bit in range(4)}
+    waves |= {f"D{bit}": Wave(0) for bit in range(BITS)}
+    waves |= {f"ECLR{bit}": Wave(0) for bit in range(BITS)}
+
+    for index, cycle in enumerate(cycles):
+        edge = rise_ns(index)
+        setup = edge - PERIOD_NS / 2
+        waves["CLK"].set(edge, 1)
+        waves["CLK"].set(edge + PERIOD_NS / 2, 0)
+        # PD and RSTN move only while CLK is high
+        waves["PD"].set(edge + 2.0, int(cycle.pd))
+        waves["RSTN"].set(edge + 2.0, int(cycle.rstn))
+        access = cycle.read or cycle.write
+        waves["CEN"].set(setup, int(not access))
+        waves["WEN"].set(setup, int(not cycle.write))
+        if access:
+            for bit in range(4):
+                waves[f"A{bit}"].set(setup, (cycle.address >> bit) & 1)
+        if cycle.write:
+            for bit in range(BITS):
+                waves[f"D{bit}"].set(setup, (cycle.data >> bit) & 1)
+        for bit in range(BITS):
+            waves[f"ECLR{bit}"].set(setup, (cycle.eclr >> bit) & 1)
+    return waves
+
+
+# ----------------------------------------------------------------------------
+# Deck text
+# ----------------------------------------------------------------------------
+
+MACRO_PINS = (["CLK", "RSTN", "CEN", "WEN"] + [f"A{bit}" for bit in range(4)]
+              + [f"D{bit}" for bit in range(BITS)] + [f"Q{bit}" for bit in range(BITS)]
+              + ["PD", "READY"] + [f"ERR{bit}" for bit in range(BITS)]
+              + [f"ECLR{bit}" for bit in range(BITS)] + ["VDD", "VSS"])
+
+
+def wrap(words, first):
+    lines, line = [], first
+    for word in words:
+        if len(line) + len(word) + 1 > 78:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return lines
+
+
+def netlist(waves, sequencer):
+    lines = ["* ----------------------------------------------------------------------------",
+             "* Macro, supplies and loads",
+             "* ----------------------------------------------------------------------------",
+             "* KLU: the sparse solver stalls on the kit cells at the first edges",
+             ".option klu",
+             ".include $ROOT/spice/column.spice",
+             ".include $ROOT/spice/sram16x16.spice",
+             f".include {sequencer}",
+             "",
+             "* the macro alone is measured; stimulus and load buffers have their own supply",
+             "VDD   vdd   0 {vdd}",
+             "VBENCH vbench 0 {vdd}",
+             ""]
+    pins = [name.lower() if name not in ("VDD", "VSS") else {"VDD": "vdd", "VSS": "0"}[name]
+            for name in MACRO_PINS]
+    lines += wrap(pins + ["sram16x16"], "XDUT")
+    lines += ["", "* Q loads: a kit buffer input plus 10 fF"]
+    for bit in range(BITS):
+        lines.append(f"XQLOAD{bit:<3} qload{bit:<3} q{bit:<3} vbench 0 sg13g2_buf_1")
+        lines.append(f"CQLOAD{bit:<3} q{bit:<3} 0 10f")
+    lines += ["", "* ----------------------------------------------------------------------------",
+              "* Stimuli through kit buffers, 100 ps edges",
+              "* ----------------------------------------------------------------------------"]
+    for name, wave in waves.items():
+        node = name.lower()
+        lines += wrap(wave.pwl("{vdd}").split(" "), f"V{name:<6} {node}_src 0 PWL(")
+        lines[-1] += " )"
+        lines.append(f"XB{name:<6} {node} {node}_src vbench 0 sg13g2_buf_1")
+    return lines
+
+
+def strike_source(cycles):
+    lines = []
+    for index, cycle in enumerate(cycles):
+        if not cycle.strike:
+            continue
+        word, bit, stored, charge = cycle.strike
+        start = rise_ns(index) + 3.0
+        node = f"xdut.xcol{bit}.xc{word}.q"
+        # a node at 1 loses charge to the substrate, a node at 0 gains it from the well
+        plus, minus = (node, "0") if stored else ("vdd", node)
+        pulse = (f"{charge:.3e}/(200p-50p)*(exp(-(time-{start}n)/200p)-exp(-(time-{start}n)/50p))")
+        lines += ["* ----------------------------------------------------------------------------",
+                  f"* Strike, {charge * 1e15:.0f} fC on word {word} bit {bit} storing {stored}",
+                  "* ----------------------------------------------------------------------------",
+                  f"BSTRIKE {plus} {minus} I = (time > {start}n) ? {pulse} : 0"]
+    return lines
+
+
+def measures(cycles, name):
+    """Measures and the figures that the bench prints."""
+    meas, errors, false_flags, figures = [], [], [], []
+    saves = {"v(ready)", "v(vdd)"} | {f"v(q{bit})" for bit in range(BITS)} | {f"v(err{bit})" for bit in range(BITS)}
+    power = {}
+    for index, cycle in enumerate(cycles):
+        edge = rise_ns(index)
+        if cycle.expect is not None:
+            at = edge + 8.0
+            terms = []
+            for bit in range(BITS):
+                vector = f"q_{index}_{bit}"
+                meas.append(f"meas tran {vector} find v(q{bit}) at={at:.3f}n")
+                level = (cycle.expect >> bit) & 1
+                terms.append(f"({vector} {'lt' if level else 'gt'} half)")
+            errors.append(f"let word_{index} = ({' + '.join(terms[:8])})")
+            errors.append(f"let word_{index} = word_{index} + ({' + '.join(terms[8:])})")
+            errors.append(f"let errors = errors + (word_{index} gt 0)")
+        for kind, value in cycle.checks:
+            at = edge + 8.0
+            if kind == "no_flags":
+                for bit in range(BITS):
+                    vector = f"err_{index}_{bit}"
+                    meas.append(f"meas tran {vector} find v(err{bit}) at={at:.3f}n")
+                    false_flags.append(f"let false_flags = false_flags + ({vector} gt half)")
+            elif kind == "flag_set":
+                vector = f"err_{index}_{value}"
+                meas.append(f"meas tran {vector} find v(err{value}) at={at:.3f}n")
+                errors.append(f"let errors = errors + ({vector} lt half)")
+            elif kind == "power_from":
+                power[value] = [edge]
+            elif kind == "power_to":
+                power[value].append(edge)
+            elif kind == "wake_edge":
+                # PD falls while CLK is high in the next cycle; the edge after that wakes
+                figures.append(("wake_edge", edge + 2 * PERIOD_NS))
+            elif kind == "wake_data":
+                figures.append(("wake_data", value))
+    return meas, errors, false_flags, saves, power, figures
+
+
+def deck(name, title, cycles, sequencer):
+    waves = stimulus(cycles)
+    meas, errors, false_flags, saves, power, figures = measures(cycles, name)
+    stop = rise_ns(len(cycles))
+    lines = [f"* {title}",
+             "* Generated by benches/make_decks.py from its cycle list; edit that, not this.",
+             ""]
+    lines += netlist(waves, sequencer)
+    lines += [""] + strike_source(cycles)
+    lines += ["", ".control", "set num_threads=1",
+              "* XSPICE cuts trtol to 1 when A devices are present; keep the analog default",
+              "set xtrtol=7"]
+    lines += wrap(sorted(saves) + (["i(vdd)"] if power else []), "save")
+    lines += [f"tran 100p {stop:.1f}n", ""]
+    lines += meas
+    lines += ["", "let vdd = v(vdd)[0]", "let half = vdd / 2", "let errors = 0", "let false_flags = 0"]
+    lines += errors + false_flags
+    if name == "pattern":
+        lines += ["echo \"errors = $&errors\"", "echo \"false_flags = $&false_flags\""]
+    if name in ("wake", "idle"):
+        lines += ["echo \"false_flags = $&false_flags\""]
+    if name == "wake":
+        edge = dict(figures)["wake_edge"]
+        data = dict(figures)["wake_data"]
+        # the first read after READY turns every Q bit from the other word's value
+        bit = 0
+        level = (data >> bit) & 1
+        lines += [f"meas tran q_valid when v(q{bit})=$&half {'rise' if level else 'fall'}=1 from={edge:.3f}n",
+                  f"let wake_ns = (q_valid - {edge:.3f}e-9) * 1e9",
+                  "echo \"wake_ns = $&wake_ns\""]
+    for label, (start, end) in power.items():
+        lines += [f"meas tran i_{label} avg i(vdd) from={start:.3f}n to={end:.3f}n"]
+    if "active" in power:
+        lines += ["let active_uw = -i_active * vdd * 1e6", "echo \"active_uw = $&active_uw\""]
+    if "pd" in power:
+        lines += ["let pd_ua = -i_pd * 1e6", "echo \"pd_ua = $&pd_ua\""]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=Path(__file__).parent, type=Path)
+    args = parser.parse_args()
+    cosim = "$ROOT/spice/sequencer_cosim.spice"
+    cells = "$ROOT/build/logic/sequencer_cells.spice"
+    benches = {
+        "pattern": ("pattern bench: checkerboard and inverse, then a strike", pattern_sequence(), cosim),
+        "power": ("power bench: alternating reads and writes, then power-down", power_sequence(), cells),
+        "wake": ("wake bench: power-down release to first valid read", wake_sequence(), cosim),
+        "idle": ("idle bench: 2 us hold with the sensors armed", idle_sequence(), cosim),
+    }
+    for name, (title, cycles, sequencer) in benches.items():
+        (args.out / f"{name}.sp").write_text(deck(name, title, cycles, sequencer))
+
+
+if __name__ == "__main__":
+    main()
