@@ -10,6 +10,7 @@ that judge the run. Run it after changing a sequence and commit its output.
 """
 
 import argparse
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,6 +19,9 @@ BITS = 16
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
 FIRST_RISE_NS = 5.0
+RAMP_NS = 2.0
+STRIKE_STEP_PS = 10
+STRIKE_SPAN_PS = 2000
 WAKE_CYCLES = 12
 
 # ----------------------------------------------------------------------------
@@ -99,20 +103,21 @@ def pattern_sequence():
 
 
 def power_sequence():
+    """Kept short, because the kit-cell sequencer is slow to simulate."""
     cycles = power_up()
-    for word in range(4):
+    for word in range(2):
         cycles.append(Cycle(write=True, address=word, data=checkerboard(word)))
     start = len(cycles)
-    for index in range(8):
-        word = index % 4
+    for index in range(6):
+        word = index % 2
         if index % 2:
             cycles.append(Cycle(write=True, address=word, data=inverse(checkerboard(word))))
         else:
             cycles.append(Cycle(read=True, address=word))
     cycles[start].checks.append(("power_from", "active"))
     cycles[-1].checks.append(("power_to", "active"))
-    cycles += [Cycle(pd=True) for _ in range(10)]
-    cycles[-6].checks.append(("power_from", "pd"))
+    cycles += [Cycle(pd=True) for _ in range(6)]
+    cycles[-4].checks.append(("power_from", "pd"))
     cycles[-1].checks.append(("power_to", "pd"))
     return cycles
 
@@ -136,7 +141,8 @@ def wake_sequence():
 
 def idle_sequence(idle_ns=2000.0):
     cycles = power_up()
-    for word in range(WORDS):
+    # four words put both values in every column; the others hold power-up data
+    for word in range(4):
         cycles.append(Cycle(write=True, address=word, data=checkerboard(word)))
     cycles.append(Cycle())
     cycles[-1].checks.append(("no_flags", "before idle"))
@@ -173,6 +179,11 @@ class Wave:
 
 def stimulus(cycles):
     """PWL waves for every macro input; inputs change half a period early."""
+    for cycle in cycles:
+        if not 0 <= cycle.address < WORDS or not 0 <= cycle.data < 1 << BITS:
+            raise ValueError(f"cycle out of range: {cycle}")
+        if cycle.read and cycle.write:
+            raise ValueError(f"cycle both reads and writes: {cycle}")
     waves = {"CLK": Wave(0), "RSTN": Wave(0), "PD": Wave(1), "CEN": Wave(1), "WEN": Wave(1)}
     waves |= {f"A{bit}": Wave(0) for bit in range(4)}
     waves |= {f"D{bit}": Wave(0) for bit in range(BITS)}
@@ -232,8 +243,10 @@ def netlist(waves, sequencer):
              f".include {sequencer}",
              "",
              "* the macro alone is measured; stimulus and load buffers have their own supply",
-             "VDD   vdd   0 {vdd}",
-             "VBENCH vbench 0 {vdd}",
+             "* Both supplies ramp up with RSTN low, as at power-up, so every latch starts",
+             "* from a state it can really reach.",
+             f"VDD    vdd    0 PWL(0 0 {RAMP_NS}n {{vdd}})",
+             f"VBENCH vbench 0 PWL(0 0 {RAMP_NS}n {{vdd}})",
              ""]
     pins = [name.lower() if name not in ("VDD", "VSS") else {"VDD": "vdd", "VSS": "0"}[name]
             for name in MACRO_PINS]
@@ -253,21 +266,33 @@ def netlist(waves, sequencer):
     return lines
 
 
+def strike_current(charge, time_ps):
+    """Double-exponential strike current, tau_a 200 ps and tau_b 50 ps."""
+    tau_a, tau_b = 200e-12, 50e-12
+    time = time_ps * 1e-12
+    return charge / (tau_a - tau_b) * (math.exp(-time / tau_a) - math.exp(-time / tau_b))
+
+
 def strike_source(cycles):
+    """A PWL current, so that every sample is a breakpoint of the solver."""
     lines = []
     for index, cycle in enumerate(cycles):
         if not cycle.strike:
             continue
         word, bit, stored, charge = cycle.strike
-        start = rise_ns(index) + 3.0
+        start_ps = (rise_ns(index) + 3.0) * 1e3
         node = f"xdut.xcol{bit}.xc{word}.q"
         # a node at 1 loses charge to the substrate, a node at 0 gains it from the well
         plus, minus = (node, "0") if stored else ("vdd", node)
-        pulse = (f"{charge:.3e}/(200p-50p)*(exp(-(time-{start}n)/200p)-exp(-(time-{start}n)/50p))")
+        points = [f"{start_ps - 1:.0f}p 0"]
+        for time_ps in range(0, STRIKE_SPAN_PS + 1, STRIKE_STEP_PS):
+            points.append(f"{start_ps + time_ps:.0f}p {strike_current(charge, time_ps):.4e}")
+        points.append(f"{start_ps + STRIKE_SPAN_PS + STRIKE_STEP_PS:.0f}p 0")
         lines += ["* ----------------------------------------------------------------------------",
                   f"* Strike, {charge * 1e15:.0f} fC on word {word} bit {bit} storing {stored}",
-                  "* ----------------------------------------------------------------------------",
-                  f"BSTRIKE {plus} {minus} I = (time > {start}n) ? {pulse} : 0"]
+                  "* ----------------------------------------------------------------------------"]
+        lines += wrap(points, f"ISTRIKE {plus} {minus} PWL(")
+        lines[-1] += " )"
     return lines
 
 
@@ -325,9 +350,10 @@ def deck(name, title, cycles, sequencer):
               "* XSPICE cuts trtol to 1 when A devices are present; keep the analog default",
               "set xtrtol=7"]
     lines += wrap(sorted(saves) + (["i(vdd)"] if power else []), "save")
-    lines += [f"tran 100p {stop:.1f}n", ""]
+    # quiet stretches may take 1 ns steps; the strike PWL sets its own breakpoints
+    lines += [f"tran 100p {stop:.1f}n 0 1n", ""]
     lines += meas
-    lines += ["", "let vdd = v(vdd)[0]", "let half = vdd / 2", "let errors = 0", "let false_flags = 0"]
+    lines += ["", "let vdd = vecmax(v(vdd))", "let half = vdd / 2", "let errors = 0", "let false_flags = 0"]
     lines += errors + false_flags
     if name == "pattern":
         lines += ["echo \"errors = $&errors\"", "echo \"false_flags = $&false_flags\""]

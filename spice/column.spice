@@ -44,7 +44,12 @@ XFLAG  SETN SETP ARM CLR FLAG VDD VSS  flaglatch
 * est. wire: 16 cells at 1.5 um pitch on Metal2, 0.2 fF/um
 CBL   BL   VSS 5f
 CBLB  BLB  VSS 5f
-* est. wire: rail straps along the column
-CVDDV VDDV VSS 5f
-CVSSV VSSV VSS 5f
+* est. wire: rail straps along the column and into the sensors
+CVDDV VDDV VSS 8f
+CVSSV VSSV VSS 8f
+* est. well: the replica n-well of bics_vdd sits on VDDV
+CVDDW VDDV VSS 6f
+* est. wire: sensor outputs to the flag latch
+CSETN SETN VSS 2f
+CSETP SETP VSS 2f
 .ends column

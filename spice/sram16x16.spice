@@ -41,7 +41,10 @@ XRCEN  CLKI CEN  CENQ  VDD VSS inreg
 XRWEN  CLKI WEN  WENQ  VDD VSS inreg
 
 * access only once READY
-XCEGATE CE CENQ READY VDD VSS sg13g2_nor2b_1
+* READY is held through CLK high, so that the edge which raises it starts no
+* access while CE would come late.
+XREADYLAT READYL READY CLKI VDD VDD VSS sg13g2_dllrq_1
+XCEGATE   CE CENQ READYL VDD VSS       sg13g2_nor2b_1
 XWEINV  WE WENQ VDD VSS       sg13g2_inv_1
 
 * ----------------------------------------------------------------------------

@@ -1,0 +1,70 @@
+=====================
+sram16x16 design notes
+=====================
+
+Each design failure met while the macro was built is recorded here with its
+cause and its fix. Figures name the bench and corner that showed them.
+
+1 Access path
+=============
+
+1.1 SNM search caught the curve tails
+-------------------------------------
+A largest-square search over the whole butterfly found the clamped tails of
+the two curves crossing again and reported 492.79 mV at three corners. Each
+lobe is now searched on its own side of the rotated axis.
+
+1.2 Delay chain lost the predecoder
+-----------------------------------
+A long-channel delay chain tracked the predecoder poorly, and at slow_cold the
+delayed clock rose before the predecoded address had settled. The chain is now
+eight minimum-length inverters with gate loads.
+
+1.3 Slow wordline enable
+------------------------
+A weak NAND3 into a two-stack NOR took 0.4 ns to drive the WLEN load at
+slow_cold. It was replaced by a NAND2 of the replica wordline and the sense
+enable into a 3 um inverter.
+
+1.4 Slow output latch
+---------------------
+A NAND latch and an inverter after the sense amplifier cost 0.54 ns at
+slow_cold. Q is now driven from the latch nodes through one inverter on the
+low side, with a weak keeper.
+
+1.5 Runt wordline in an idle cycle
+----------------------------------
+In an idle cycle after an access, CE falling raced the delayed clock rising,
+with 82 ps of margin at fast_hot. The longer delay chain of 1.2 raised the
+margin to 135 ps.
+
+1.6 Register state at the operating point
+-----------------------------------------
+An .ic on the master nodes of the input registers fought the input buffer at
+the operating point and left CEN at 0.92 V. Only the slave nodes are set now.
+
+1.7 mc bitline too light
+------------------------
+The mc slice first loaded its bitline with two cells only, which gave a
+690 mV split against about 460 mV in the full column. The junction and
+leakage load of the other fourteen cells was added to the slice.
+
+1.8 Measure threshold from the wrong node
+-----------------------------------------
+Taking the 50% level from the peak of SAE would have let a write check pass
+when SAE never fired. The threshold now comes from the supply.
+
+2 Simulation
+============
+
+2.1 Sparse solver stalls on the kit cells
+-----------------------------------------
+The whole macro stopped with "timestep too small" at the internal node of the
+kit OR gate at the clock entry, within the first 3 ns, with the sparse solver
+at reltol 1e-4 and with KLU at reltol 1e-3. KLU at reltol 1e-4 runs through,
+so every whole-macro deck sets KLU.
+
+2.2 XSPICE forces small time steps
+----------------------------------
+With d_cosim in the deck, ngspice cuts trtol to 1, which made the pattern run
+about 1.6 times slower than needed. The decks set xtrtol back to 7.

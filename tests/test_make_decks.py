@@ -1,0 +1,86 @@
+# ============================================================================
+# test_make_decks.py     known answers for the whole-macro deck writer
+# ============================================================================
+import importlib.util
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location(
+    "make_decks", Path(__file__).resolve().parents[1] / "benches" / "make_decks.py")
+decks = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(decks)
+
+
+def test_checkerboard_alternates_by_word_and_bit():
+    assert decks.checkerboard(0) == 0xAAAA
+    assert decks.checkerboard(1) == 0x5555
+    assert decks.inverse(0xAAAA) == 0x5555
+
+
+def test_strike_current_carries_its_charge():
+    charge = 50e-15
+    step = 1e-12
+    total = sum(decks.strike_current(charge, time_ps) * step for time_ps in range(0, 4000))
+    assert total == pytest.approx(charge, rel=0.01)
+
+
+def test_strike_current_peaks_after_start():
+    samples = [decks.strike_current(1e-15, time_ps) for time_ps in range(0, 1000, 10)]
+    peak = samples.index(max(samples)) * 10
+    # peak of the double exponential at ln(ta/tb) * ta * tb / (ta - tb)
+    assert peak == pytest.approx(math.log(4) * 200 * 50 / 150, abs=10)
+    assert samples[0] == 0
+
+
+def test_strike_polarity_follows_stored_value():
+    one = decks.Cycle(strike=(5, 3, 1, 10e-15))
+    zero = decks.Cycle(strike=(5, 3, 0, 10e-15))
+    assert "ISTRIKE xdut.xcol3.xc5.q 0 PWL(" in "\n".join(decks.strike_source([one]))
+    assert "ISTRIKE vdd xdut.xcol3.xc5.q PWL(" in "\n".join(decks.strike_source([zero]))
+
+
+def test_wave_edges_are_100_ps_and_ordered():
+    wave = decks.Wave(0)
+    wave.set(5.0, 1)
+    wave.set(6.0, 1)
+    wave.set(10.0, 0)
+    assert wave.points == [(0.0, 0), (5.0, 0), (5.1, 1), (10.0, 1), (10.1, 0)]
+
+
+def test_read_error_terms_count_the_wrong_level():
+    cycles = [decks.Cycle(read=True, address=2, expect=0x0001)]
+    meas, errors, *_ = decks.measures(cycles, "pattern")
+    text = "\n".join(errors)
+    assert "(q_0_0 lt half)" in text
+    assert "(q_0_1 gt half)" in text
+    assert len([line for line in meas if line.startswith("meas tran q_0_")]) == decks.BITS
+
+
+def test_read_sample_falls_inside_its_cycle():
+    cycles = [decks.Cycle(), decks.Cycle(read=True, address=1, expect=1)]
+    meas, *_ = decks.measures(cycles, "pattern")
+    times = {float(re.search(r"at=([0-9.]+)n", line).group(1)) for line in meas}
+    assert times == {decks.rise_ns(1) + 8.0}
+
+
+def test_out_of_range_cycle_is_refused():
+    with pytest.raises(ValueError):
+        decks.stimulus([decks.Cycle(write=True, address=16)])
+    with pytest.raises(ValueError):
+        decks.stimulus([decks.Cycle(read=True, write=True)])
+
+
+def test_committed_decks_match_the_writer(tmp_path):
+    decks_dir = Path(decks.__file__).parent
+    import sys
+    saved = sys.argv
+    sys.argv = ["make_decks.py", "--out", str(tmp_path)]
+    try:
+        decks.main()
+    finally:
+        sys.argv = saved
+    for name in ("pattern", "power", "wake", "idle"):
+        assert (tmp_path / f"{name}.sp").read_text() == (decks_dir / f"{name}.sp").read_text()
