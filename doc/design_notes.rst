@@ -68,3 +68,50 @@ so every whole-macro deck sets KLU.
 ----------------------------------
 With d_cosim in the deck, ngspice cuts trtol to 1, which made the pattern run
 about 1.6 times slower than needed. The decks set xtrtol back to 7.
+
+3 Sequencer
+===========
+
+3.1 Clock tree took the clock gate for a macro
+----------------------------------------------
+The tree builder balanced every free-running register against the subtree
+behind the capture clock gate, which gave 0.9 ns of latency and a BYP arrival
+0.53 ns late. The tree is now built with no insertion delay and no buffer
+derate, from a buf_16 root through buf_8 buffers.
+
+3.2 Setup repair removed the hold buffers
+-----------------------------------------
+Setup repair after global routing removed the buffers on the ECLR paths and
+left hold at -0.06 ns. Buffer removal is now skipped.
+
+3.3 Hold repair blocked by its setup guard
+------------------------------------------
+The stock hold repair added nothing, because its setup guard refused paths
+that had 0.6 ns of setup slack. A post-route script repairs hold with setup
+violations allowed, and the slow delay cells (dlygate4sd2, dlygate4sd3) are
+kept out, because one of them cost CEN 0.43 ns of setup.
+
+3.4 Hold margin over the buffer limit
+-------------------------------------
+A hold margin of 0.15 ns stopped the flow at its maximum buffer count
+(RSZ-0060). The margin is 0.05 ns.
+
+3.5 d_cosim vector order
+------------------------
+d_cosim packs each vector with its left index first, so the wrapper module
+declares its vectors [0:15].
+
+3.6 Icarus limits in the testbench
+----------------------------------
+Icarus loses the arguments of fork/join_none threads started in automatic
+tasks, so every column has its own strike process. $isunknown on a variable
+bit-select gave false results, so explicit !== tests are used. A reset driven
+from a variable initialiser makes no edge at time 0, so the bench drives RSTN
+from x to 0.
+
+3.7 Sequencer power on kit cells
+--------------------------------
+The synthesised sequencer has 124 flip-flops. A kit flip-flop costs about
+32 fJ a clock, so the 28 free-running ones (16 of them ERR) draw about 90 uW
+before the clock buffers, and the whole sequencer drew 156 uW at typical in a
+short kit-cell run, against a budget of 40 uW. This is still open.
