@@ -89,7 +89,7 @@ XLC15 cbl cbl 0 cdd css vdd 0 bitcell
 .control
 set num_threads=1
 save v(flag) v(vdd) i(ecdd) i(ecss)
-tran 5n 1.1u
+tran 1n 1.1u
 let vh = 0.5*v(vdd)[0]
 set vhs = "$&vh"
 meas tran leakdd find i(ecdd) at=95n

@@ -69,6 +69,24 @@ so every whole-macro deck sets KLU.
 With d_cosim in the deck, ngspice cuts trtol to 1, which made the pattern run
 about 1.6 times slower than needed. The decks set xtrtol back to 7.
 
+2.3 Mid-rail start of the co-simulated sequencer
+------------------------------------------------
+With the supplies on from time zero, the operating point saw the sequencer
+outputs at their unknown level, mid-rail, and the run stopped with "timestep
+too small" near 1.1 ns while the reference and latches resolved. The
+whole-macro decks now ramp both supplies from zero in 2 ns with RSTN low, as
+at power-up, and the runs went through.
+
+2.4 Whole-macro decks too slow for CI
+-------------------------------------
+Each time step of the whole macro costs about 0.2 s, because every one of
+about 5,000 PSP devices is evaluated. Steps are few in quiet stretches (the
+decks allow 1 ns), but the pattern deck at typical used over 56 CPU minutes
+without finishing, the wake deck over 18 and the idle and power decks over 15.
+The decks keep their sequences for now and stand in the pending list with CI
+limits of 25 and 10 minutes. The fix is a shorter sequence, or a split of the
+pattern into runs of one phase each.
+
 3 Sequencer
 ===========
 
@@ -115,3 +133,53 @@ The synthesised sequencer has 124 flip-flops. A kit flip-flop costs about
 32 fJ a clock, so the 28 free-running ones (16 of them ERR) draw about 90 uW
 before the clock buffers, and the whole sequencer drew 156 uW at typical in a
 short kit-cell run, against a budget of 40 uW. This is still open.
+
+4 Sensors and reference
+=======================
+
+4.1 Flag latch lost a set inside CLR
+------------------------------------
+A set-dominant latch with a level clear loses a set pulse that starts and ends
+while CLR is still high, because the clear wins once the set has gone. CLR
+now acts only on its rising edge.
+
+4.2 Rails far from hold after the bypass opens
+----------------------------------------------
+The bleed alone needed tens of ns to bring a rail from the supply to its hold
+point. Two capacitors from the local BYP node now step the rail and gate
+toward hold, and a scaled copy of the input stage (same current densities)
+speeds the loop without moving the hold point. A short pulse from the BYPB
+edge, a hold detector that sees the rail far above hold, and a tripped SETN or
+SETP turn the copy on. The rail was within 10 to 20 mV of hold 3 ns after the
+bypass opened in a development bench; this was not rerun on the final
+netlists.
+
+4.3 Ground-side trip point too close to hold
+--------------------------------------------
+At fast_hot the ground-side sensor trips at rest on a share of the mismatch
+samples, so trip_margin reads 0 there. The rest level at the trip inverter
+leaves too little margin against mismatch. This is still open.
+
+4.4 Slow supply-side response near the critical charge
+------------------------------------------------------
+At fs_hot two 7 fC flips, just above the critical charge, set their flag after
+more than 5 ns. This is still open.
+
+4.5 Stability bench without an operating point at slow_cold
+-----------------------------------------------------------
+The loop-gain bench finds no operating point at slow_cold, so that corner
+gives no phase margin. This is still open.
+
+4.6 Strike order in the bench
+-----------------------------
+A near-critical strike that flips nothing leaves the sensor tripped for tens
+of ns, so a bench that landed the smallest charges first left flags high for
+the next strike. The bench lands the charges largest first, one cell a strike,
+and a flip that finds its flag already high counts as missed.
+
+4.7 Trip bench without a DC solution
+------------------------------------
+A DC sweep does not converge with the bistable cells and the reference, so the
+trip bench ramps the injected current slowly in a transient, which reads about
+10% high. A 5 ns time step made the rail overshoot when the bypass opened and
+gave a false trip; the step is now 1 ns.

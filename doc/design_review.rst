@@ -30,8 +30,9 @@ passes in the last sign-off run, which is named in the README.
      - blocks hold SNM, strike, function
      - Level-shifted mirror input. A replica follower carrying the bleed
        drives the shared gate, so each rail drops 80 to 150 mV.
-     - snm bench (hold_mv, cell on both sensors), stability bench
-       (phase_margin_deg). See README results.
+     - snm bench (hold_mv) and stability bench. Open: hold_mv is met only
+       on rails set by bench sources, and the stability bench gives no figure
+       at slow_cold.
    * - 2
      - typical, a strike 3 ns after the bypass opens: the rails need tens of
        ns to settle and the column is blind in every idle cycle near an
@@ -39,22 +40,24 @@ passes in the last sign-off run, which is named in the README.
      - blocks strike_missed, function
      - A settle pulse inside each sensor brings its rail to the hold point
        when the bypass opens, and ARM is already high.
-     - strike bench, strikes 0.5 to 10 ns after the bypass opens; pattern
-       bench with one-cycle idle gaps.
+     - strike cases after the bypass opens and the pattern bench with idle
+       gaps. Open: those strike cases are not built, and the pattern bench
+       does not finish within its CI limit.
    * - 3
      - 300 fC on a node storing 0: the ground sensor sees only the 1 to 3 fC
        of the flip, not Q.
      - blocks strike_missed
      - The sensor is budgeted against the smallest rail charge of any
        flipping strike.
-     - strike bench prints the rail charge of each flip.
+     - strike bench prints the rail charge of each flip. Open: two flips
+       are missed at fs_hot.
    * - 4
      - every corner, a strike just above the critical charge: 40 fF of rail
        capacitance cannot hold, because the storage nodes alone add 30 fF.
      - blocks strike_missed, strike_flag_delay
      - Rail capacitance at most 70 fF, rail-charge threshold at most half the
        smallest flip charge, flag delay budget 2.5 ns.
-     - strike bench at five corners (schematic until the column is drawn).
+     - strike bench at five corners, on the schematic. Open, as in 3.
    * - 5
      - fast_hot, 200 samples: the trip point is the small difference of two
        mismatched currents, and a ratio of total trip current to leakage
@@ -62,7 +65,8 @@ passes in the last sign-off run, which is named in the README.
      - blocks trip_margin, or hides false flags
      - The figure is the injected current at trip over the column leakage,
        and a tripped sensor reads 0.
-     - trip bench, 200 samples at fast_hot.
+     - trip bench, 200 samples at fast_hot. Open: a share of the samples
+       trips at rest.
    * - 6
      - FLAG[3] arrives in the cycle of an ECLR for column 9: with clear over
        set, ERR[3] is lost and CLR[3] erases the latch.
@@ -70,6 +74,7 @@ passes in the last sign-off run, which is named in the README.
      - ERR <= (ERR & ~ECLR) | new, and CLR only after ERR has captured the
        flag.
      - logic bench, ECLR before, in and after a new flag in two columns.
+       Passes.
    * - 7
      - a strike 3 ns before an access edge: ARM fell and the bypass closed
        before the latch was set.
@@ -77,21 +82,22 @@ passes in the last sign-off run, which is named in the README.
      - BYP comes from the registered CE at the sampling edge, ARM stays high
        through accesses, a half-size dummy cancels the switch kick, and flag
        latches keep their state through power-down.
-     - strike bench, strikes 6 to 0 ns before an access edge.
+     - strikes 6 to 0 ns before an access edge. Open: not built.
    * - 8
      - power-down with the reference clamped: a start-up branch that stays on
        draws 5 to 10 uA, or a weak one takes 275 ns.
      - blocks power_down or reference_startup
      - PDREF holds the start-up off, the start-up kicks the core loop, and
        the bias nets hang on buffered branches outside the loop.
-     - startup bench at five corners, power bench in power-down.
+     - startup bench at five corners, met (198 ns at slow_cold). Power bench
+       in power-down: open, it does not finish within its CI limit.
    * - 9
      - a 300 fC strike leaves the rail far past its hold point for tens of
        ns, so a second strike of the other polarity is missed.
      - blocks strike_missed
      - Clamps on the no-trip side, and a set-dominant flag latch gated by
        ARM.
-     - strike bench, paired strikes 20 to 100 ns apart and a strike at CLR.
+     - paired strikes and a strike at CLR. Open: not built.
    * - 10
      - typical, power-down with CLK running: 22 clocked registers draw tens
        of uA, and kit flip-flops in the sequencer push active power past the
@@ -100,19 +106,21 @@ passes in the last sign-off run, which is named in the README.
      - CLK enters through CLK OR PD, hand-written low-energy input
        registers, gated flag capture, and a power bench that runs the
        synthesised sequencer as kit cells.
-     - power bench at typical.
+     - power bench at typical. Open: it does not finish within its CI
+       limit, and the kit-cell sequencer alone drew 156 uW.
    * - 11
      - CI: a whole-column mismatch bench takes over 1,200 CPU-minutes.
      - fails the CI time limit
      - Every bench has a CPU budget. mc is a two-cell slice with four
        accesses, snm and trip are DC.
-     - CI wall time in the README.
+     - Open: the whole-macro decks need 15 to over 56 CPU minutes each and
+       stand in the pending list.
    * - 12
      - slow_cold read: one replica cell fires SAE late and misses the 2.5 ns
        stretch goal.
      - degrades the stretch row
      - Four replica cells.
-     - access bench at slow_cold.
+     - access bench at slow_cold, met (1.69 ns).
 
 2 Second reading of the plan
 ============================

@@ -29,17 +29,45 @@ supplies and no strike is watched.
    +------------------------------------------------------+
 ```
 
-The blocks are hand-written SPICE subcircuits in spice/, one a file. The
-sequencer is SystemVerilog in rtl/. It runs in ngspice through d_cosim in the
+The blocks are hand-written SPICE subcircuits in spice/, one a file. ECLR is a
+16-bit port, and each bit clears only its own ERR bit. The sequencer is
+SystemVerilog in rtl/. It runs in ngspice through d_cosim in the
 whole-macro benches, and as synthesised kit cells in the power bench.
 
 ## 2 Results
 
-The table below gives each row of the specification at each corner from the
-last `signoff run` (see section 5). Every figure is from the schematic, with
-estimated wire loads, because the column is not drawn yet.
+The figures below come from `signoff sim` runs of one bench at a time, made on
+2026-12-23 at commit "Freeze sensors and benches", on the schematic with
+estimated wire loads (the column is not drawn yet). CI repeats them in
+`signoff run`. Rows still open stand in signoff/pending with their reason.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Status |
+|---|---|---|---|---|---|---|---|
+| read_access (ns) | at most 4 | 1.03 | 1.69 | 0.75 | 1.32 | 1.31 | met |
+| read_access_slow (ns, stretch) | at most 2.5 | | 1.69 | | | | met |
+| reference_startup (ns) | at most 200 | 149.7 | 198.0 | 63.6 | 176.2 | 115.0 | met |
+| sensor_stability (deg) | at least 45 | 85 | no figure | 64.0 | 83.9 | 87.3 | open |
+| strike_missed | 0 | 0 | void run | 0 | 0 | 2 | open |
+| strike_flag_delay (ns) | at most 5 | 2.05 | void run | 1.66 | 2.74 | 4.37 | open |
+| trip_margin (%) | at least 10, 200 samples | | | 0 on 2 of 8 samples | | | open |
+| read_snm (mV, mean - 3 sigma) | at least 60 | | 174.0 (125 C) | 136.9 (125 C) | | | met |
+| hold_snm (mV, mean - 3 sigma) | at least 60 | | 302.4 (125 C) | 278.4 (125 C) | | | met on a stand-in |
+| mc_failures (200 samples, -40 and 125 C) | 0 | | MC_SLOW | MC_FAST | | | MC_STATUS |
+| function_typical, function, pattern_false_flags | 0 | not finished | not finished | not finished | not finished | not finished | open |
+| wake_time, wake_false_flags | 200 ns, 0 | not finished | not finished | not finished | not finished | not finished | open |
+| idle_false_flags | 0 | | | not finished | | | open |
+| power_active, power_down | 400 uW, 1 uA | not finished | | | | | open |
+| model_agreement | 15% | | | | | | not built |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
+| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, +0.075, +0.060 | | | | | met |
+
+The strike bench printed a critical charge of 10 fC at typical, slow_cold and
+sf_cold, 15 fC at fast_hot and 5 fC at fs_hot, and a minimum flagged charge of
+3 fC at typical. The flow figures are the slow corner's setup slack and the
+fast corner's hold slack, with a 5% derate, from `make flow-figures`.
+"Not finished" means that the deck ran past its CI limit. A pattern run at
+typical outside CI used over 56 CPU minutes without finishing, so the
+whole-macro decks must be shortened before they can be judged.
 
 ## 3 Set-up
 
@@ -73,4 +101,8 @@ one corner. `make core` fails until the column is drawn.
 
 ## 5 Last run
 
-CI_RECORD
+A whole `.ci/run` on a clean clone was started at commit "Add rail sensors,
+flag latch, reference and strike bench" and stopped part-way, after the
+pattern decks had run for over 50 minutes, because the whole-macro decks had
+no CI limits yet. CI's wall time is therefore not recorded yet. With the
+limits now in the configuration, the longest deck stops after 25 minutes.
