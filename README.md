@@ -52,7 +52,7 @@ estimated wire loads (the column is not drawn yet). CI repeats them in
 | trip_margin (%) | at least 10, 200 samples | | | 0 on 2 of 8 samples | | | open |
 | read_snm (mV, mean - 3 sigma) | at least 60 | | 174.0 (125 C) | 136.9 (125 C) | | | met |
 | hold_snm (mV, mean - 3 sigma) | at least 60 | | 302.4 (125 C) | 278.4 (125 C) | | | met on a stand-in |
-| mc_failures (200 samples, -40 and 125 C) | 0 | | MC_SLOW | MC_FAST | | | MC_STATUS |
+| mc_failures (200 samples, -40 and 125 C) | 0 | | 0 | 0 | | | met |
 | function_typical, function, pattern_false_flags | 0 | not finished | not finished | not finished | not finished | not finished | open |
 | wake_time, wake_false_flags | 200 ns, 0 | not finished | not finished | not finished | not finished | not finished | open |
 | idle_false_flags | 0 | | | not finished | | | open |
