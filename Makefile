@@ -27,8 +27,10 @@ strike pattern wake: build
 mc:
 	$(SIGNOFF) sim $(CONFIG) mc --corner $(CORNER) -j $(JOBS) --out build/sim/mc
 
-model: build
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) -j $(JOBS) --out build/sim/model
+# The model and its bench are not built yet; the target fails rather than pretend.
+model:
+	@echo "model: the Python model is not built yet (signoff/pending, model_agreement)" >&2
+	@exit 1
 
 # The column is not drawn yet; the target fails rather than pretend.
 core:

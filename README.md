@@ -84,8 +84,9 @@ make strike     # the strike bench at the typical corner (CORNER= to choose)
 make test       # CI's command: build from source, unit tests, signoff run
 ```
 
-`make pattern`, `make wake`, `make mc` and `make model` run those benches at
-one corner. `make core` fails until the column is drawn.
+`make pattern`, `make wake` and `make mc` run those benches at one corner.
+`make core` and `make model` fail until the column is drawn and the model is
+built.
 
 ## 4 Layout of the repository
 
