@@ -20,6 +20,7 @@ PERIOD_NS = 10.0
 EDGE_NS = 0.1
 FIRST_RISE_NS = 5.0
 RAMP_NS = 2.0
+RAMP_STEP_NS = 0.1
 STRIKE_STEP_PS = 10
 STRIKE_SPAN_PS = 2000
 WAKE_CYCLES = 12
@@ -66,8 +67,7 @@ def power_up():
     """Reset low, then a release of power-down and the wake count."""
     cycles = [Cycle(rstn=False, pd=True) for _ in range(2)]
     cycles += [Cycle(pd=True)]
-    # the wake edge is cycle 4, so READY admits the first access at cycle 17
-    cycles += [Cycle() for _ in range(WAKE_CYCLES + 2)]
+    cycles += [Cycle() for _ in range(WAKE_CYCLES + 4)]
     return cycles
 
 
@@ -233,6 +233,14 @@ def wrap(words, first):
     return lines
 
 
+def supply_ramp():
+    """A linear ramp from zero to the supply, with a point every RAMP_STEP_NS."""
+    steps = round(RAMP_NS / RAMP_STEP_NS)
+    points = ["0 0"] + [f"{RAMP_NS * step / steps:.1f}n {{{step / steps:.2f}*vdd}}"
+                        for step in range(1, steps + 1)]
+    return " ".join(points)
+
+
 def netlist(waves, sequencer, options):
     lines = ["* ----------------------------------------------------------------------------",
              "* Macro, supplies and loads",
@@ -247,10 +255,14 @@ def netlist(waves, sequencer, options):
              "",
              "* the macro alone is measured; stimulus and load buffers have their own supply",
              "* Both supplies ramp up with RSTN low, as at power-up, so every latch starts",
-             "* from a state it can really reach.",
-             f"VDD    vdd    0 PWL(0 0 {RAMP_NS}n {{vdd}})",
-             f"VBENCH vbench 0 PWL(0 0 {RAMP_NS}n {{vdd}})",
-             ""]
+             "* from a state it can really reach. The ramp carries a breakpoint every",
+             "* 100 ps: at reltol 1e-3 one step of 350 ps across the threshold region,",
+             "* where every device turns on at once, ends in 'timestep too small'."]
+    lines += wrap(supply_ramp().split(" "), "VDD    vdd    0 PWL(")
+    lines[-1] += " )"
+    lines += wrap(supply_ramp().split(" "), "VBENCH vbench 0 PWL(")
+    lines[-1] += " )"
+    lines += [""]
     pins = [name.lower() if name not in ("VDD", "VSS") else {"VDD": "vdd", "VSS": "0"}[name]
             for name in MACRO_PINS]
     lines += wrap(pins + ["sram16x16"], "XDUT")
