@@ -268,17 +268,16 @@ RBRK brk 0 1k
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
+* A flag counts as set by a strike only if it is low at the strike and high
+* within 5 ns of it. A flipping strike that finds the flag already high is
+* missed, because the latch cannot show it. Edges are found on the sampled
+* vectors and not by meas when, which fails on a missing edge and keeps its
+* old value.
 .control
 set num_threads=1
 option interp
-let missed = 0
-let worst = 0
-let nflip = 0
-let qcrit = 1e3
-let qflag = 1e3
-let flipq = 1e3
-let flaggedpre = 0
-save v(flag) v(hi) v(xcol.vddv) v(xcol.vssv) i(vrdd) i(vrss)
+save v(flag) v(hi) v(xcol.setn) v(xcol.setp) v(xcol.vddv) v(xcol.vssv)
+save i(vrdd) i(vrss)
 save v(xcol.xc0.q)
 save v(xcol.xc1.q)
 save v(xcol.xc2.q)
@@ -292,8 +291,9 @@ save v(xcol.xc9.q)
 save v(xcol.xc10.q)
 save v(xcol.xc11.q)
 save v(xcol.xc12.q)
+
+* charges of cells 0 to 12, in fC
 let qs = vector(13)
-let qs[0] = 1
 let qs[0] = 300
 let qs[1] = 200
 let qs[2] = 100
@@ -307,527 +307,164 @@ let qs[9] = 5
 let qs[10] = 3
 let qs[11] = 2
 let qs[12] = 1
+
+* tallies over the four modes
+let missed = 0
+let worst = 0
+let nflip = 0
+let npre = 0
+let nflippre = 0
+let qcrit = 1e3
+let qflag = 1e3
+let flipq = 1e6
+
 foreach m 0 1 2 3
   alterparam mode=$m
   reset
   tran 100p 485n
   let vh = 0.5*v(hi)[0]
-  set vhs = "$&vh"
-  meas tran qa0 find v(xcol.xc0.q) at=29n
-  meas tran qz0 find v(xcol.xc0.q) at=40n
-  meas tran fa0 find v(flag) at=29.8n
-  meas tran fm0 max v(flag) from=30n to=35n
-  meas tran vd0 min v(xcol.vddv) from=30n to=40n
-  meas tran vs0 max v(xcol.vssv) from=30n to=40n
-  meas tran cd0 integ i(vrdd) from=30n to=33n
-  meas tran cs0 integ i(vrss) from=30n to=33n
-  let flip = abs(qz0 - qa0) gt vh
-  let set = fm0 gt vh
-  let tf = 35n
-  if set
-    meas tran tf when v(flag)=$vhs rise=1 from=30n to=35n
+  let n = length(time)
+  let ix = vector(n)
+
+  * each signal is positive when idle: flag low, SETN high, SETP low
+  let y0 = v(flag) - vh
+  let y1 = v(xcol.setn) - vh
+  let y2 = vh - v(xcol.setp)
+
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
+    let q = qs[$k]
+    let ts = 30n + 35n*$k
+    let tbefore = ts - 1n
+    let tcharge = ts + 3n
+    let tafter = ts + 10n
+    set s0 = "$&ts"
+    set s1 = "$&tbefore"
+    set s3 = "$&tcharge"
+    set s10 = "$&tafter"
+
+    * values at fixed times and over fixed spans, inside the run
+    meas tran qa find v(xcol.xc{$k}.q) at=$s1
+    meas tran qz find v(xcol.xc{$k}.q) at=$s10
+    meas tran fa find v(flag) at=$s0
+    meas tran vd min v(xcol.vddv) from=$s0 to=$s10
+    meas tran vs max v(xcol.vssv) from=$s0 to=$s10
+    meas tran cd integ i(vrdd) from=$s0 to=$s3
+    meas tran cs integ i(vrss) from=$s0 to=$s3
+
+    * edges in ns after the strike, 1e3 where there is none: the first
+    * sample from the strike on that is asserted (flag low, sensor tripped),
+    * then the first crossing of mid-supply after it
+    let tfrom = ts - 1p
+    let low = vector(3)
+    let rise = vector(3)
+    foreach s 0 1 2
+      let y = y{$s}
+      let low[$s] = 1e3
+      let rise[$s] = 1e3
+      let i0 = vecmin(ix + n*(1 - (time ge tfrom)*(y le 0)))
+      if i0 lt n
+        let low[$s] = (time[i0] - ts)*1e9
+        let i1 = vecmin(ix + n*(1 - (ix gt i0)*(y gt 0)))
+        if i1 lt n
+          let i2 = i1 - 1
+          let rise[$s] = (time[i2] - y[i2]*(time[i1] - time[i2])/(y[i1] - y[i2]) - ts)*1e9
+        end
+      end
+    end
+
+    * verdict
+    let flip = abs(qz - qa) gt vh
+    let pre = low[0] gt 0.05
+    let dly = rise[0]
+    let flagged = (not pre) and (dly le 5)
+    set dtext = "none"
+    if (not pre) and (dly lt 25)
+      set dtext = "$&dly"
+    end
+
+    * A missed flipping strike enters the delay as its late flag time, or as
+    * 25 ns, the time to the next clear, when no flag rose before it. Either
+    * fails the 5 ns limit.
+    if flip
+      let nflip = nflip + 1
+      let nflippre = nflippre + pre
+      if qcrit gt q
+        let qcrit = q
+      end
+      if flagged
+        if dly gt worst
+          let worst = dly
+        end
+      else
+        let missed = missed + 1
+        let late = 25
+        if (not pre) and (dly lt 25)
+          let late = dly
+        end
+        if late gt worst
+          let worst = late
+        end
+      end
+      let rq = abs(cd)*1e15
+      if abs(cs)*1e15 gt rq
+        let rq = abs(cs)*1e15
+      end
+      if flipq gt rq
+        let flipq = rq
+      end
+    end
+    let npre = npre + pre
+    if flagged and (qflag gt q)
+      let qflag = q
+    end
+
+    * sensor release, untripped if the sensor did not trip within 5 ns
+    let lown = low[1]
+    let lowp = low[2]
+    let reln = rise[1]
+    let relp = rise[2]
+    set ntext = "untripped"
+    if lown le 5
+      set ntext = "held"
+      if reln lt 1e3
+        set ntext = "$&reln"
+      end
+    end
+    set ptext = "untripped"
+    if lowp le 5
+      set ptext = "held"
+      if relp lt 1e3
+        set ptext = "$&relp"
+      end
+    end
+
+    echo "strike mode=$m q={$&q}f flip=$&flip flagged=$&flagged before=$&fa delay_ns=$dtext vddv_min=$&vd vssv_max=$&vs qdd=$&cd qss=$&cs"
+    echo "release mode=$m q={$&q}f setn_ns=$ntext setp_ns=$ptext"
   end
-  let dly = (tf - 30n)*1e9
-  if flip
-    let nflip = nflip + 1
-    let flaggedpre = flaggedpre + (fa0 gt vh)
-    if qcrit gt 300
-      let qcrit = 300
-    end
-    if not set
-      let missed = missed + 1
-    end
-    if set and (dly gt worst)
-      let worst = dly
-    end
-    let rq = abs(cd0)*1e15
-    if abs(cs0)*1e15 gt rq
-      let rq = abs(cs0)*1e15
-    end
-    if flipq gt rq
-      let flipq = rq
-    end
-  end
-  if set and (qflag gt 300)
-    let qflag = 300
-  end
-  echo "strike mode=$m q=300f flip=$&flip flagged=$&set before=$&fa0 delay_ns=$&dly vddv_min=$&vd0 vssv_max=$&vs0 qdd=$&cd0 qss=$&cs0"
-  meas tran qa1 find v(xcol.xc1.q) at=64n
-  meas tran qz1 find v(xcol.xc1.q) at=75n
-  meas tran fa1 find v(flag) at=64.8n
-  meas tran fm1 max v(flag) from=65n to=70n
-  meas tran vd1 min v(xcol.vddv) from=65n to=75n
-  meas tran vs1 max v(xcol.vssv) from=65n to=75n
-  meas tran cd1 integ i(vrdd) from=65n to=68n
-  meas tran cs1 integ i(vrss) from=65n to=68n
-  let flip = abs(qz1 - qa1) gt vh
-  let set = fm1 gt vh
-  let tf = 70n
-  if set
-    meas tran tf when v(flag)=$vhs rise=1 from=65n to=70n
-  end
-  let dly = (tf - 65n)*1e9
-  if flip
-    let nflip = nflip + 1
-    let flaggedpre = flaggedpre + (fa1 gt vh)
-    if qcrit gt 200
-      let qcrit = 200
-    end
-    if not set
-      let missed = missed + 1
-    end
-    if set and (dly gt worst)
-      let worst = dly
-    end
-    let rq = abs(cd1)*1e15
-    if abs(cs1)*1e15 gt rq
-      let rq = abs(cs1)*1e15
-    end
-    if flipq gt rq
-      let flipq = rq
-    end
-  end
-  if set and (qflag gt 200)
-    let qflag = 200
-  end
-  echo "strike mode=$m q=200f flip=$&flip flagged=$&set before=$&fa1 delay_ns=$&dly vddv_min=$&vd1 vssv_max=$&vs1 qdd=$&cd1 qss=$&cs1"
-  meas tran qa2 find v(xcol.xc2.q) at=99n
-  meas tran qz2 find v(xcol.xc2.q) at=110n
-  meas tran fa2 find v(flag) at=99.8n
-  meas tran fm2 max v(flag) from=100n to=105n
-  meas tran vd2 min v(xcol.vddv) from=100n to=110n
-  meas tran vs2 max v(xcol.vssv) from=100n to=110n
-  meas tran cd2 integ i(vrdd) from=100n to=103n
-  meas tran cs2 integ i(vrss) from=100n to=103n
-  let flip = abs(qz2 - qa2) gt vh
-  let set = fm2 gt vh
-  let tf = 105n
-  if set
-    meas tran tf when v(flag)=$vhs rise=1 from=100n to=105n
-  end
-  let dly = (tf - 100n)*1e9
-  if flip
-    let nflip = nflip + 1
-    let flaggedpre = flaggedpre + (fa2 gt vh)
-    if qcrit gt 100
-      let qcrit = 100
-    end
-    if not set
-      let missed = missed + 1
-    end
-    if set and (dly gt worst)
-      let worst = dly
-    end
-    let rq = abs(cd2)*1e15
-    if abs(cs2)*1e15 gt rq
-      let rq = abs(cs2)*1e15
-    end
-    if flipq gt rq
-      let flipq = rq
-    end
-  end
-  if set and (qflag gt 100)
-    let qflag = 100
-  end
-  echo "strike mode=$m q=100f flip=$&flip flagged=$&set before=$&fa2 delay_ns=$&dly vddv_min=$&vd2 vssv_max=$&vs2 qdd=$&cd2 qss=$&cs2"
-  meas tran qa3 find v(xcol.xc3.q) at=134n
-  meas tran qz3 find v(xcol.xc3.q) at=145n
-  meas tran fa3 find v(flag) at=134.8n
-  meas tran fm3 max v(flag) from=135n to=140n
-  meas tran vd3 min v(xcol.vddv) from=135n to=145n
-  meas tran vs3 max v(xcol.vssv) from=135n to=145n
-  meas tran cd3 integ i(vrdd) from=135n to=138n
-  meas tran cs3 integ i(vrss) from=135n to=138n
-  let flip = abs(qz3 - qa3) gt vh
-  let set = fm3 gt vh
-  let tf = 140n
-  if set
-    meas tran tf when v(flag)=$vhs rise=1 from=135n to=140n
-  end
-  let dly = (tf - 135n)*1e9
-  if flip
-    let nflip = nflip + 1
-    let flaggedpre = flaggedpre + (fa3 gt vh)
-    if qcrit gt 50
-      let qcrit = 50
-    end
-    if not set
-      let missed = missed + 1
-    end
-    if set and (dly gt worst)
-      let worst = dly
-    end
-    let rq = abs(cd3)*1e15
-    if abs(cs3)*1e15 gt rq
-      let rq = abs(cs3)*1e15
-    end
-    if flipq gt rq
-      let flipq = rq
-    end
-  end
-  if set and (qflag gt 50)
-    let qflag = 50
-  end
-  echo "strike mode=$m q=50f flip=$&flip flagged=$&set before=$&fa3 delay_ns=$&dly vddv_min=$&vd3 vssv_max=$&vs3 qdd=$&cd3 qss=$&cs3"
-  meas tran qa4 find v(xcol.xc4.q) at=169n
-  meas tran qz4 find v(xcol.xc4.q) at=180n
-  meas tran fa4 find v(flag) at=169.8n
-  meas tran fm4 max v(flag) from=170n to=175n
-  meas tran vd4 min v(xcol.vddv) from=170n to=180n
-  meas tran vs4 max v(xcol.vssv) from=170n to=180n
-  meas tran cd4 integ i(vrdd) from=170n to=173n
-  meas tran cs4 integ i(vrss) from=170n to=173n
-  let flip = abs(qz4 - qa4) gt vh
-  let set = fm4 gt vh
-  let tf = 175n
-  if set
-    meas tran tf when v(flag)=$vhs rise=1 from=170n to=175n
-  end
-  let dly = (tf - 170n)*1e9
-  if flip
-    let nflip = nflip + 1
-    let flaggedpre = flaggedpre + (fa4 gt vh)
-    if qcrit gt 30
-      let qcrit = 30
-    end
-    if not set
-      let missed = missed + 1
-    end
-    if set and (dly gt worst)
-      let worst = dly
-    end
-    let rq = abs(cd4)*1e15
-    if abs(cs4)*1e15 gt rq
-      let rq = abs(cs4)*1e15
-    end
-    if flipq gt rq
-      let flipq = rq
-    end
-  end
-  if set and (qflag gt 30)
-    let qflag = 30
-  end
-  echo "strike mode=$m q=30f flip=$&flip flagged=$&set before=$&fa4 delay_ns=$&dly vddv_min=$&vd4 vssv_max=$&vs4 qdd=$&cd4 qss=$&cs4"
-  meas tran qa5 find v(xcol.xc5.q) at=204n
-  meas tran qz5 find v(xcol.xc5.q) at=215n
-  meas tran fa5 find v(flag) at=204.8n
-  meas tran fm5 max v(flag) from=205n to=210n
-  meas tran vd5 min v(xcol.vddv) from=205n to=215n
-  meas tran vs5 max v(xcol.vssv) from=205n to=215n
-  meas tran cd5 integ i(vrdd) from=205n to=208n
-  meas tran cs5 integ i(vrss) from=205n to=208n
-  let flip = abs(qz5 - qa5) gt vh
-  let set = fm5 gt vh
-  let tf = 210n
-  if set
-    meas tran tf when v(flag)=$vhs rise=1 from=205n to=210n
-  end
-  let dly = (tf - 205n)*1e9
-  if flip
-    let nflip = nflip + 1
-    let flaggedpre = flaggedpre + (fa5 gt vh)
-    if qcrit gt 20
-      let qcrit = 20
-    end
-    if not set
-      let missed = missed + 1
-    end
-    if set and (dly gt worst)
-      let worst = dly
-    end
-    let rq = abs(cd5)*1e15
-    if abs(cs5)*1e15 gt rq
-      let rq = abs(cs5)*1e15
-    end
-    if flipq gt rq
-      let flipq = rq
-    end
-  end
-  if set and (qflag gt 20)
-    let qflag = 20
-  end
-  echo "strike mode=$m q=20f flip=$&flip flagged=$&set before=$&fa5 delay_ns=$&dly vddv_min=$&vd5 vssv_max=$&vs5 qdd=$&cd5 qss=$&cs5"
-  meas tran qa6 find v(xcol.xc6.q) at=239n
-  meas tran qz6 find v(xcol.xc6.q) at=250n
-  meas tran fa6 find v(flag) at=239.8n
-  meas tran fm6 max v(flag) from=240n to=245n
-  meas tran vd6 min v(xcol.vddv) from=240n to=250n
-  meas tran vs6 max v(xcol.vssv) from=240n to=250n
-  meas tran cd6 integ i(vrdd) from=240n to=243n
-  meas tran cs6 integ i(vrss) from=240n to=243n
-  let flip = abs(qz6 - qa6) gt vh
-  let set = fm6 gt vh
-  let tf = 245n
-  if set
-    meas tran tf when v(flag)=$vhs rise=1 from=240n to=245n
-  end
-  let dly = (tf - 240n)*1e9
-  if flip
-    let nflip = nflip + 1
-    let flaggedpre = flaggedpre + (fa6 gt vh)
-    if qcrit gt 15
-      let qcrit = 15
-    end
-    if not set
-      let missed = missed + 1
-    end
-    if set and (dly gt worst)
-      let worst = dly
-    end
-    let rq = abs(cd6)*1e15
-    if abs(cs6)*1e15 gt rq
-      let rq = abs(cs6)*1e15
-    end
-    if flipq gt rq
-      let flipq = rq
-    end
-  end
-  if set and (qflag gt 15)
-    let qflag = 15
-  end
-  echo "strike mode=$m q=15f flip=$&flip flagged=$&set before=$&fa6 delay_ns=$&dly vddv_min=$&vd6 vssv_max=$&vs6 qdd=$&cd6 qss=$&cs6"
-  meas tran qa7 find v(xcol.xc7.q) at=274n
-  meas tran qz7 find v(xcol.xc7.q) at=285n
-  meas tran fa7 find v(flag) at=274.8n
-  meas tran fm7 max v(flag) from=275n to=280n
-  meas tran vd7 min v(xcol.vddv) from=275n to=285n
-  meas tran vs7 max v(xcol.vssv) from=275n to=285n
-  meas tran cd7 integ i(vrdd) from=275n to=278n
-  meas tran cs7 integ i(vrss) from=275n to=278n
-  let flip = abs(qz7 - qa7) gt vh
-  let set = fm7 gt vh
-  let tf = 280n
-  if set
-    meas tran tf when v(flag)=$vhs rise=1 from=275n to=280n
-  end
-  let dly = (tf - 275n)*1e9
-  if flip
-    let nflip = nflip + 1
-    let flaggedpre = flaggedpre + (fa7 gt vh)
-    if qcrit gt 10
-      let qcrit = 10
-    end
-    if not set
-      let missed = missed + 1
-    end
-    if set and (dly gt worst)
-      let worst = dly
-    end
-    let rq = abs(cd7)*1e15
-    if abs(cs7)*1e15 gt rq
-      let rq = abs(cs7)*1e15
-    end
-    if flipq gt rq
-      let flipq = rq
-    end
-  end
-  if set and (qflag gt 10)
-    let qflag = 10
-  end
-  echo "strike mode=$m q=10f flip=$&flip flagged=$&set before=$&fa7 delay_ns=$&dly vddv_min=$&vd7 vssv_max=$&vs7 qdd=$&cd7 qss=$&cs7"
-  meas tran qa8 find v(xcol.xc8.q) at=309n
-  meas tran qz8 find v(xcol.xc8.q) at=320n
-  meas tran fa8 find v(flag) at=309.8n
-  meas tran fm8 max v(flag) from=310n to=315n
-  meas tran vd8 min v(xcol.vddv) from=310n to=320n
-  meas tran vs8 max v(xcol.vssv) from=310n to=320n
-  meas tran cd8 integ i(vrdd) from=310n to=313n
-  meas tran cs8 integ i(vrss) from=310n to=313n
-  let flip = abs(qz8 - qa8) gt vh
-  let set = fm8 gt vh
-  let tf = 315n
-  if set
-    meas tran tf when v(flag)=$vhs rise=1 from=310n to=315n
-  end
-  let dly = (tf - 310n)*1e9
-  if flip
-    let nflip = nflip + 1
-    let flaggedpre = flaggedpre + (fa8 gt vh)
-    if qcrit gt 7
-      let qcrit = 7
-    end
-    if not set
-      let missed = missed + 1
-    end
-    if set and (dly gt worst)
-      let worst = dly
-    end
-    let rq = abs(cd8)*1e15
-    if abs(cs8)*1e15 gt rq
-      let rq = abs(cs8)*1e15
-    end
-    if flipq gt rq
-      let flipq = rq
-    end
-  end
-  if set and (qflag gt 7)
-    let qflag = 7
-  end
-  echo "strike mode=$m q=7f flip=$&flip flagged=$&set before=$&fa8 delay_ns=$&dly vddv_min=$&vd8 vssv_max=$&vs8 qdd=$&cd8 qss=$&cs8"
-  meas tran qa9 find v(xcol.xc9.q) at=344n
-  meas tran qz9 find v(xcol.xc9.q) at=355n
-  meas tran fa9 find v(flag) at=344.8n
-  meas tran fm9 max v(flag) from=345n to=350n
-  meas tran vd9 min v(xcol.vddv) from=345n to=355n
-  meas tran vs9 max v(xcol.vssv) from=345n to=355n
-  meas tran cd9 integ i(vrdd) from=345n to=348n
-  meas tran cs9 integ i(vrss) from=345n to=348n
-  let flip = abs(qz9 - qa9) gt vh
-  let set = fm9 gt vh
-  let tf = 350n
-  if set
-    meas tran tf when v(flag)=$vhs rise=1 from=345n to=350n
-  end
-  let dly = (tf - 345n)*1e9
-  if flip
-    let nflip = nflip + 1
-    let flaggedpre = flaggedpre + (fa9 gt vh)
-    if qcrit gt 5
-      let qcrit = 5
-    end
-    if not set
-      let missed = missed + 1
-    end
-    if set and (dly gt worst)
-      let worst = dly
-    end
-    let rq = abs(cd9)*1e15
-    if abs(cs9)*1e15 gt rq
-      let rq = abs(cs9)*1e15
-    end
-    if flipq gt rq
-      let flipq = rq
-    end
-  end
-  if set and (qflag gt 5)
-    let qflag = 5
-  end
-  echo "strike mode=$m q=5f flip=$&flip flagged=$&set before=$&fa9 delay_ns=$&dly vddv_min=$&vd9 vssv_max=$&vs9 qdd=$&cd9 qss=$&cs9"
-  meas tran qa10 find v(xcol.xc10.q) at=379n
-  meas tran qz10 find v(xcol.xc10.q) at=390n
-  meas tran fa10 find v(flag) at=379.8n
-  meas tran fm10 max v(flag) from=380n to=385n
-  meas tran vd10 min v(xcol.vddv) from=380n to=390n
-  meas tran vs10 max v(xcol.vssv) from=380n to=390n
-  meas tran cd10 integ i(vrdd) from=380n to=383n
-  meas tran cs10 integ i(vrss) from=380n to=383n
-  let flip = abs(qz10 - qa10) gt vh
-  let set = fm10 gt vh
-  let tf = 385n
-  if set
-    meas tran tf when v(flag)=$vhs rise=1 from=380n to=385n
-  end
-  let dly = (tf - 380n)*1e9
-  if flip
-    let nflip = nflip + 1
-    let flaggedpre = flaggedpre + (fa10 gt vh)
-    if qcrit gt 3
-      let qcrit = 3
-    end
-    if not set
-      let missed = missed + 1
-    end
-    if set and (dly gt worst)
-      let worst = dly
-    end
-    let rq = abs(cd10)*1e15
-    if abs(cs10)*1e15 gt rq
-      let rq = abs(cs10)*1e15
-    end
-    if flipq gt rq
-      let flipq = rq
-    end
-  end
-  if set and (qflag gt 3)
-    let qflag = 3
-  end
-  echo "strike mode=$m q=3f flip=$&flip flagged=$&set before=$&fa10 delay_ns=$&dly vddv_min=$&vd10 vssv_max=$&vs10 qdd=$&cd10 qss=$&cs10"
-  meas tran qa11 find v(xcol.xc11.q) at=414n
-  meas tran qz11 find v(xcol.xc11.q) at=425n
-  meas tran fa11 find v(flag) at=414.8n
-  meas tran fm11 max v(flag) from=415n to=420n
-  meas tran vd11 min v(xcol.vddv) from=415n to=425n
-  meas tran vs11 max v(xcol.vssv) from=415n to=425n
-  meas tran cd11 integ i(vrdd) from=415n to=418n
-  meas tran cs11 integ i(vrss) from=415n to=418n
-  let flip = abs(qz11 - qa11) gt vh
-  let set = fm11 gt vh
-  let tf = 420n
-  if set
-    meas tran tf when v(flag)=$vhs rise=1 from=415n to=420n
-  end
-  let dly = (tf - 415n)*1e9
-  if flip
-    let nflip = nflip + 1
-    let flaggedpre = flaggedpre + (fa11 gt vh)
-    if qcrit gt 2
-      let qcrit = 2
-    end
-    if not set
-      let missed = missed + 1
-    end
-    if set and (dly gt worst)
-      let worst = dly
-    end
-    let rq = abs(cd11)*1e15
-    if abs(cs11)*1e15 gt rq
-      let rq = abs(cs11)*1e15
-    end
-    if flipq gt rq
-      let flipq = rq
-    end
-  end
-  if set and (qflag gt 2)
-    let qflag = 2
-  end
-  echo "strike mode=$m q=2f flip=$&flip flagged=$&set before=$&fa11 delay_ns=$&dly vddv_min=$&vd11 vssv_max=$&vs11 qdd=$&cd11 qss=$&cs11"
-  meas tran qa12 find v(xcol.xc12.q) at=449n
-  meas tran qz12 find v(xcol.xc12.q) at=460n
-  meas tran fa12 find v(flag) at=449.8n
-  meas tran fm12 max v(flag) from=450n to=455n
-  meas tran vd12 min v(xcol.vddv) from=450n to=460n
-  meas tran vs12 max v(xcol.vssv) from=450n to=460n
-  meas tran cd12 integ i(vrdd) from=450n to=453n
-  meas tran cs12 integ i(vrss) from=450n to=453n
-  let flip = abs(qz12 - qa12) gt vh
-  let set = fm12 gt vh
-  let tf = 455n
-  if set
-    meas tran tf when v(flag)=$vhs rise=1 from=450n to=455n
-  end
-  let dly = (tf - 450n)*1e9
-  if flip
-    let nflip = nflip + 1
-    let flaggedpre = flaggedpre + (fa12 gt vh)
-    if qcrit gt 1
-      let qcrit = 1
-    end
-    if not set
-      let missed = missed + 1
-    end
-    if set and (dly gt worst)
-      let worst = dly
-    end
-    let rq = abs(cd12)*1e15
-    if abs(cs12)*1e15 gt rq
-      let rq = abs(cs12)*1e15
-    end
-    if flipq gt rq
-      let flipq = rq
-    end
-  end
-  if set and (qflag gt 1)
-    let qflag = 1
-  end
-  echo "strike mode=$m q=1f flip=$&flip flagged=$&set before=$&fa12 delay_ns=$&dly vddv_min=$&vd12 vssv_max=$&vs12 qdd=$&cd12 qss=$&cs12"
 end
-echo "critical_charge_fc = $&qcrit"
-echo "min_flagged_charge_fc = $&qflag"
-echo "min flip rail charge on stiff rails, fC: $&flipq"
-echo "flipping_strikes = $&nflip"
-echo "flag_before_strike = $&flaggedpre"
-let missed = missed + flaggedpre
+
+* summary
+set qctext = "none"
+if qcrit lt 1e3
+  set qctext = "$&qcrit"
+end
+set qftext = "none"
+if qflag lt 1e3
+  set qftext = "$&qflag"
+end
+set qrtext = "none"
+if flipq lt 1e6
+  set qrtext = "$&flipq"
+end
+echo "charge critical_fc=$qctext min_flagged_fc=$qftext min_flip_rail_fc=$qrtext"
+echo "strikes flipping=$&nflip flag_high_before=$&npre flipping_with_flag_high=$&nflippre"
+
+* judged figures
 echo "missed = $&missed"
-echo "flag_delay_ns = $&worst"
+if nflip gt 0
+  echo "flag_delay_ns = $&worst"
+else
+  echo "no strike flipped a cell, so there is no flag delay"
+end
 .endc
 .end
