@@ -41,6 +41,15 @@ RRS vdd vssv {(vdd-0.12)/ileak}
 .nodeset v(setp)=0 v(xss.y)=0 v(xss.dl)={vdd} v(xss.boost)=0 v(xss.boostb)={vdd}
 .nodeset v(xsd.x)=0.1 v(xss.x)={vdd-0.1}
 
+* settle logic pinned at hold
+* The path from SETN through BOOST to the settle copies has a metastable DC
+* solution (at slow_cold SETN half-tripped with BOOST on), so T, the gate
+* that decides BOOST, is held by a source at its hold value. T is outside the
+* follower loop and reaches GF only through the copy switches, which stay
+* off, so the loop gain measured here is unchanged.
+VPTD xsd.t 0 dc 0
+VPTS xss.t 0 dc {vdd}
+
 * ----------------------------------------------------------------------------
 * Loop gain
 * ----------------------------------------------------------------------------
@@ -50,6 +59,17 @@ RRS vdd vssv {(vdd-0.12)/ileak}
 .control
 set num_threads=1
 let pm = 1e3
+let lost = 0
+
+* operating point of the loop sensors
+* The pins carry only leakage when the free gates would drive T to the same
+* value, that is when the pinned point is a DC solution without them.
+op
+let opsetn = v(setn)
+let opsetp = v(setp)
+let pind = i(vptd)
+let pins = i(vpts)
+echo "operating point: setn $&opsetn V, setp $&opsetp V, T pin currents $&pind A and $&pins A"
 foreach c 30f 70f
   alterparam crail=$c
   alterparam inj=0
@@ -89,18 +109,31 @@ foreach c 30f 70f
     let t = -a*zl/(zl + zs)
     let tdb = db(t)
     let tph = 180/pi*cph(t)
-    meas ac fc when tdb=0 fall=1
-    meas ac phc find tph at=fc
-    let m = 180 + phc
-    let m = m - 360*floor((m + 180)/360)
     let t0 = tdb[0]
 
-    echo "sensor $side (0 supply, 1 ground side), rail $c: dc loop gain $&t0 dB, crossover $&fc Hz, margin $&m deg"
-    if m lt pm
-      let pm = m
+    * a failed meas keeps its old value, so fc starts below any crossover
+    let fc = -1
+    meas ac fc when tdb=0 fall=1
+    if fc gt 0
+      meas ac phc find tph at=fc
+      let m = 180 + phc
+      let m = m - 360*floor((m + 180)/360)
+      echo "sensor $side (0 supply, 1 ground side), rail $c: dc loop gain $&t0 dB, crossover $&fc Hz, margin $&m deg"
+      if m lt pm
+        let pm = m
+      end
+    else
+      let lost = lost + 1
+      echo "sensor $side (0 supply, 1 ground side), rail $c: dc loop gain $&t0 dB, no crossover"
     end
   end
 end
-echo "phase_margin_deg = $&pm"
+
+* no figure when a crossover is missing
+if lost eq 0
+  echo "phase_margin_deg = $&pm"
+else
+  echo "phase margin not judged: $&lost loop gains without a crossover"
+end
 .endc
 .end
