@@ -326,7 +326,8 @@ foreach m 0 1 2 3
   let n = length(time)
   let ix = vector(n)
 
-  * each signal is positive when idle: flag low, SETN high, SETP low
+  * each signal is at or below zero in its first state (flag low, sensor
+  * tripped) and positive after its edge (flag set, sensor released)
   let y0 = v(flag) - vh
   let y1 = v(xcol.setn) - vh
   let y2 = vh - v(xcol.setp)
