@@ -7,7 +7,8 @@
 Usage: cells_spice.py NETLIST.json CELLS.spice OUT.spice
 
 The kit's cell SPICE is read only for pin orders; the simulation includes it
-separately. Every output pin is driven through a kit buffer.
+separately. Every output pin is driven through a kit buffer, and every net
+over the Liberty's fanout limit through a tree of kit buffers.
 """
 
 import json
@@ -29,6 +30,16 @@ SUPPLY_PINS = ["VDD", "VSS"]
 OUTPUT_BUFFERS = {"BYP": "sg13g2_buf_8", "ARM": "sg13g2_buf_8"}
 DEFAULT_BUFFER = "sg13g2_buf_2"
 BUFFER_PINS = ("A", "X")
+
+# Yosys leaves high-fanout nets unbuffered. The flow repairs every net over
+# the Liberty's default_max_fanout and builds the clock trees from the buffers
+# in flow/config.mk, so the same trees are added here. Without them the capture
+# clock gate drives 96 clock pins with 2.2 ns edges, and one reset synchroniser
+# flip-flop drives 131 pins (0.63 pF, its limit is 0.3 pF).
+MAX_FANOUT = 8
+CLOCK_PIN = "CLK"
+CLOCK_ROOT = "sg13g2_buf_16"
+CLOCK_BUFFER = "sg13g2_buf_8"
 
 
 class NetlistError(Exception):
@@ -83,6 +94,72 @@ def net_name(bit, input_bits):
 
 
 # ----------------------------------------------------------------------------
+# Buffers and fanout trees
+# ----------------------------------------------------------------------------
+def buffer_instance(name, kind, source, output, pin_orders):
+    """[name, nodes, kind, input positions] of a kit buffer."""
+    order = pin_orders.get(kind)
+    if order is None:
+        raise NetlistError(f"buffer {kind} not in the kit")
+    connect = {BUFFER_PINS[0]: source, BUFFER_PINS[1]: output}
+    nodes = [connect.get(pin, pin) for pin in order]
+    return [name, nodes, kind, [order.index(BUFFER_PINS[0])]]
+
+
+def clusters(loads, size):
+    """Split loads in order into the fewest groups of at most size, evenly."""
+    count = -(-len(loads) // size)
+    groups = []
+    for index in range(count):
+        groups.append(loads[index * len(loads) // count:(index + 1) * len(loads) // count])
+    return groups
+
+
+def fanout_trees(instances, pin_orders):
+    """Drive every net over MAX_FANOUT through a balanced buffer tree.
+
+    The loads of each such net are rewritten in place, and the tree buffers
+    are returned. Clock trees get a root buffer, as the flow's tree builder
+    places one.
+    """
+    loads_of = {}
+    clocks = set()
+    for instance in instances:
+        _, nodes, kind, inputs = instance
+        for position in inputs:
+            loads_of.setdefault(nodes[position], []).append((instance, position))
+            if pin_orders[kind][position] == CLOCK_PIN:
+                clocks.add(nodes[position])
+
+    buffers = []
+    for net, loads in loads_of.items():
+        if len(loads) <= MAX_FANOUT:
+            continue
+        clock = net in clocks
+        kind = CLOCK_BUFFER if clock else DEFAULT_BUFFER
+        level = 0
+        while len(loads) > MAX_FANOUT:
+            level += 1
+            parents = []
+            for index, group in enumerate(clusters(loads, MAX_FANOUT)):
+                output = f"{net}_tree{level}_{index}"
+                for instance, position in group:
+                    instance[1][position] = output
+                parent = buffer_instance(f"XTREE_{net}_{level}_{index}", kind, net, output,
+                                         pin_orders)
+                buffers.append(parent)
+                parents.append((parent, parent[3][0]))
+            loads = parents
+        if clock:
+            output = f"{net}_root"
+            for instance, position in loads:
+                instance[1][position] = output
+            buffers.append(buffer_instance(f"XTREE_{net}_root", CLOCK_ROOT, net, output,
+                                           pin_orders))
+    return buffers
+
+
+# ----------------------------------------------------------------------------
 # Writer
 # ----------------------------------------------------------------------------
 def write_subcircuit(netlist, pin_orders):
@@ -93,15 +170,14 @@ def write_subcircuit(netlist, pin_orders):
     pins = pin_names(module["ports"])
     input_bits = {pins[p]: p for p in INPUT_PINS}
 
-    lines = [f".subckt {TOP} " + " ".join(INPUT_PINS + OUTPUT_PINS + SUPPLY_PINS)]
-    cells = 0
-
+    cells = []
     for name, cell in module["cells"].items():
         kind = cell["type"]
         if kind not in pin_orders:
             raise NetlistError(f"cell {name} of type {kind} is not a kit cell")
-        instance = f"XU{cells + 1}"
+        instance = f"XU{len(cells) + 1}"
         nodes = []
+        inputs = []
         for pin in pin_orders[kind]:
             if pin in SUPPLY_PINS:
                 nodes.append(pin)
@@ -109,6 +185,8 @@ def write_subcircuit(netlist, pin_orders):
                 bits = cell["connections"][pin]
                 if len(bits) != 1:
                     raise NetlistError(f"{name}.{pin} is {len(bits)} bits wide")
+                if cell["port_directions"].get(pin) == "input":
+                    inputs.append(len(nodes))
                 nodes.append(net_name(bits[0], input_bits))
             elif cell["port_directions"].get(pin, "output") == "output":
                 nodes.append(f"open_{instance}_{pin}")
@@ -117,24 +195,23 @@ def write_subcircuit(netlist, pin_orders):
         unknown = set(cell["connections"]) - set(pin_orders[kind])
         if unknown:
             raise NetlistError(f"{name}: pins {sorted(unknown)} not in {kind}")
-        lines.append(f"{instance} " + " ".join(nodes) + f" {kind}")
-        cells += 1
+        cells.append([instance, nodes, kind, inputs])
 
-    lines.append("")
-    lines.append("* output buffers")
+    outputs = []
     for pin in OUTPUT_PINS:
         buffer = OUTPUT_BUFFERS.get(pin, DEFAULT_BUFFER)
-        order = pin_orders.get(buffer)
-        if order is None:
-            raise NetlistError(f"buffer {buffer} not in the kit")
         source = net_name(pins[pin], input_bits)
-        connect = {BUFFER_PINS[0]: source, BUFFER_PINS[1]: pin}
-        nodes = [connect.get(p, p) for p in order]
-        lines.append(f"XOUT_{pin} " + " ".join(nodes) + f" {buffer}")
-        cells += 1
+        outputs.append(buffer_instance(f"XOUT_{pin}", buffer, source, pin, pin_orders))
 
+    trees = fanout_trees(cells + outputs, pin_orders)
+
+    lines = [f".subckt {TOP} " + " ".join(INPUT_PINS + OUTPUT_PINS + SUPPLY_PINS)]
+    for title, group in (("", cells), ("output buffers", outputs), ("fanout trees", trees)):
+        if title and group:
+            lines += ["", f"* {title}"]
+        lines += [f"{name} " + " ".join(nodes) + f" {kind}" for name, nodes, kind, _ in group]
     lines.append(f".ends {TOP}")
-    return lines, cells
+    return lines, len(cells) + len(outputs) + len(trees)
 
 
 def main(argv):

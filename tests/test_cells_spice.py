@@ -23,6 +23,8 @@ LIBRARY = """
 .ends
 .subckt sg13g2_buf_8 X A VDD VSS
 .ends
+.subckt sg13g2_buf_16 X A VDD VSS
+.ends
 """
 
 
@@ -64,7 +66,8 @@ def test_subcircuit_pin_order_and_cells():
     assert header[42] == "CLR0" and header[58] == "ERR0"
     assert header[-2:] == ["VDD", "VSS"]
     assert len(header) == 2 + 72 + 2
-    assert cells == 1 + 35 + 36
+    # the 35 inverters on CEN take a tree of five buffers
+    assert cells == 1 + 35 + 36 + 5
 
 
 def test_register_connected_by_kit_pin_order():
@@ -79,6 +82,68 @@ def test_every_output_buffered_with_its_size():
     assert "XOUT_ERR0 ERR0 n80 VDD VSS sg13g2_buf_2" in lines
     assert "XOUT_READY READY n53 VDD VSS sg13g2_buf_2" in lines
     assert sum(line.startswith("XOUT_") for line in lines) == 36
+
+
+def loads(lines):
+    """Number of cell inputs on each net; every cell here has its output first."""
+    count = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0].startswith("X"):
+            for node in words[2:-3]:
+                count[node] = count.get(node, 0) + 1
+    return count
+
+
+def test_high_fanout_net_takes_a_buffer_tree():
+    lines, _ = cells_spice.write_subcircuit(netlist(), orders())
+    tree = [line for line in lines if line.startswith("XTREE_CEN_")]
+    assert len(tree) == 5
+    assert all(line.endswith("sg13g2_buf_2") and " CEN " in line for line in tree)
+    assert loads(lines)["CEN"] == 5
+    assert max(loads(lines).values()) <= cells_spice.MAX_FANOUT
+
+
+def test_clock_tree_has_root_and_clock_buffers():
+    clocked = netlist()
+    cells = clocked["modules"]["sequencer"]["cells"]
+    for index in range(20):
+        flop = copy.deepcopy(cells["error0"])
+        flop["connections"]["Q"] = [100 + index]
+        cells[f"register{index}"] = flop
+    lines, _ = cells_spice.write_subcircuit(clocked, orders())
+    assert "XTREE_CLK_root CLK_root CLK VDD VSS sg13g2_buf_16" in lines
+    leaves = [line for line in lines if line.startswith("XTREE_CLK_1_")]
+    assert len(leaves) == 3
+    assert all(" CLK_root " in line and line.endswith("sg13g2_buf_8") for line in leaves)
+    assert loads(lines)["CLK"] == 1
+    assert max(loads(lines).values()) <= cells_spice.MAX_FANOUT
+
+
+def test_deep_tree_keeps_every_level_within_the_limit():
+    wide = netlist()
+    cells = wide["modules"]["sequencer"]["cells"]
+    for index in range(100):
+        cells[f"load{index}"] = {
+            "type": "sg13g2_inv_1", "port_directions": {"A": "input", "Y": "output"},
+            "connections": {"A": [5], "Y": [200 + index]}}
+    lines, _ = cells_spice.write_subcircuit(wide, orders())
+    count = loads(lines)
+    assert count["PD"] <= cells_spice.MAX_FANOUT
+    assert max(count.values()) <= cells_spice.MAX_FANOUT
+    assert any(line.startswith("XTREE_PD_2_") for line in lines)
+
+
+def test_net_at_the_limit_is_left_alone():
+    narrow = netlist()
+    cells = narrow["modules"]["sequencer"]["cells"]
+    for index in range(cells_spice.MAX_FANOUT):
+        cells[f"load{index}"] = {
+            "type": "sg13g2_inv_1", "port_directions": {"A": "input", "Y": "output"},
+            "connections": {"A": [5], "Y": [200 + index]}}
+    lines, _ = cells_spice.write_subcircuit(narrow, orders())
+    assert loads(lines)["PD"] == cells_spice.MAX_FANOUT
+    assert not any(line.startswith("XTREE_PD_") for line in lines)
 
 
 def test_unknown_cell_fails():
