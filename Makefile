@@ -3,7 +3,7 @@
 # ============================================================================
 CONFIG  ?= signoff/sram16x16.toml
 CORNER  ?= typical
-JOBS    ?= 8
+JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 

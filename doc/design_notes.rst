@@ -79,13 +79,44 @@ at power-up, and the runs went through.
 
 2.4 Whole-macro decks too slow for CI
 -------------------------------------
-Each time step of the whole macro costs about 0.2 s, because every one of
-about 5,000 PSP devices is evaluated. Steps are few in quiet stretches (the
-decks allow 1 ns), but the pattern deck at typical used over 56 CPU minutes
-without finishing, the wake deck over 18 and the idle and power decks over 15.
-The decks keep their sequences for now and stand in the pending list with CI
-limits of 25 and 10 minutes. The fix is a shorter sequence, or a split of the
-pattern into runs of one phase each.
+The macro flattens to 19,657 equations around 5,256 PSP devices, each with
+three internal nodes, and nearly all of the run is device evaluation. A cycle
+with the clock running and no access takes about 50 time points, because every
+clock edge is followed by about 1 ns of 20 to 40 ps steps while the clock
+buffer, the 22 input registers and the timing block switch, and an access
+cycle takes 60 to 80 (typical, counted over the first 290 ns of the pattern
+deck). The decks that judge levels and counts (pattern, wake, idle) therefore
+set reltol 1e-3 in their own text, and the benches that measure analog
+figures keep 1e-4. At typical, the first 250 ns of the pattern deck gave the
+same ERR levels at both settings in 280 CPU seconds against 652 (Review of the
+first cut, finding R1).
+
+With eight whole-macro runs sharing the machine, each device evaluation is
+slower than alone: the wake deck at typical took 17 CPU minutes against 9.5
+alone, and the pattern deck at typical over 50 against 28.7. The CI limits of
+the whole-macro benches are set from these loaded runs. The sensor pair and
+flag latch are 2,240 of the 5,256 devices, so the sensor redesign that sheds
+half of them is the remaining lever.
+
+2.5 Supply ramp at reltol 1e-3
+------------------------------
+At slow_cold the pattern and wake decks stopped with "timestep too small" at
+about 1 ns, during the 2 ns supply ramp. The step had grown to 345 ps while
+every node followed the ramp, and the next step crossed the threshold region,
+where all devices turn on at once. The ramp now carries a breakpoint every
+100 ps, which bounds the step there, and the same 3 ns cut of the slow_cold
+deck went through in 129 points.
+
+2.6 Preamble cut too short
+--------------------------
+A preamble cut by two cycles put the first accesses at cycles 17 and 18, and
+neither took effect: the wake deck read back all ones at slow_cold and all
+zeros at fs_hot at cycle 19, from a word written at cycle 18. The count had
+left out that CLK OR PD holds the sequencer's clock still while PD is high.
+CLK reaches the sequencer from cycle 4, the reset synchroniser releases after
+cycle 5 and the wake count starts at cycle 7, so READY rises at cycle 18 and
+the first access is admitted at cycle 19. The preamble keeps its four spare
+cycles.
 
 3 Sequencer
 ===========
@@ -167,8 +198,14 @@ more than 5 ns. This is still open.
 
 4.5 Stability bench without an operating point at slow_cold
 -----------------------------------------------------------
-The loop-gain bench finds no operating point at slow_cold, so that corner
-gives no phase margin. This is still open.
+The loop-gain bench found no operating point at slow_cold, because the settle
+logic (SETN to BOOST to the boost copy) has a half-tripped DC solution, and at
+fast_hot the old bench measured that other loop (64 degrees). The bench now
+holds each sensor's BOOST decision node T at its hold level with a bench
+source. T is outside the follower loop and the copy switches it drives are
+off, so the loop under test is unchanged (85.35 degrees at typical, pinned or
+not), and the source carries only leakage. The phase margin is 83.7 to 91.1
+degrees at the five corners (`signoff sim`, stability, each corner).
 
 4.6 Strike order in the bench
 -----------------------------
@@ -183,3 +220,28 @@ A DC sweep does not converge with the bistable cells and the reference, so the
 trip bench ramps the injected current slowly in a transient, which reads about
 10% high. A 5 ns time step made the rail overshoot when the bypass opened and
 gave a false trip; the step is now 1 ns.
+
+4.8 Flag still set when the next strike lands
+---------------------------------------------
+The strike bench took a flag that was already high as set by the strike and
+then found no edge, so the slow_cold and fast_hot runs were void. A strike now
+counts as flagged only if the flag is low at the strike and rises within
+5 ns, and a flip that finds the flag high counts as missed. The bench shows
+the circuit fault behind it. At slow_cold SETP releases 26.5 to 29.8 ns after
+each ground-side strike, past the clear edge 25 ns after it, so the
+set-dominant latch keeps the flag and ten flips of 20 to 200 fC are missed.
+At fast_hot non-flipping strikes of 10 and 20 fC hold a sensor tripped for
+about 31 to 33 ns. The release after a large strike is open (`signoff sim`,
+strike, each corner).
+
+4.9 False flags in the pattern at sf_cold
+-----------------------------------------
+At sf_cold (slow nMOS, fast pMOS, 1.08 V, -40 C) the pattern deck read every
+word back correctly and reported the strike in column 3, but seven other
+columns had set ERR by the end of the pattern, and column 3 set it again after
+its clear. The other four corners set no flag. The release of the bypass after
+each access is the likely cause, because the settle circuit leaves the rails
+away from their hold point for tens of ns at the cold corners (4.2). The
+sensor redesign with a common-mode trip reference addresses it, and the case
+stays open (`signoff sim`, pattern, sf_cold).
+

@@ -41,8 +41,9 @@ passes in the last sign-off run, which is named in the README.
      - A settle pulse inside each sensor brings its rail to the hold point
        when the bypass opens, and ARM is already high.
      - strike cases after the bypass opens and the pattern bench with idle
-       gaps. Open: those strike cases are not built, and the pattern bench
-       does not finish within its CI limit.
+       gaps. Open: those strike cases are not built, and the pattern bench,
+       idle gaps included, sets 15 flags at sf_cold (none at the other four
+       corners).
    * - 3
      - 300 fC on a node storing 0: the ground sensor sees only the 1 to 3 fC
        of the flip, not Q.
@@ -50,7 +51,8 @@ passes in the last sign-off run, which is named in the README.
      - The sensor is budgeted against the smallest rail charge of any
        flipping strike.
      - strike bench prints the rail charge of each flip. Open: two flips
-       are missed at fs_hot.
+       are missed at fs_hot, and ten at slow_cold find the flag still set
+       from the previous strike.
    * - 4
      - every corner, a strike just above the critical charge: 40 fF of rail
        capacitance cannot hold, because the storage nodes alone add 30 fF.
@@ -113,8 +115,10 @@ passes in the last sign-off run, which is named in the README.
      - fails the CI time limit
      - Every bench has a CPU budget. mc is a two-cell slice with four
        accesses, snm and trip are DC.
-     - Open: the whole-macro decks need 15 to over 56 CPU minutes each and
-       stand in the pending list.
+     - Partly met: every whole-macro deck finishes within its CI limit (idle
+       68, pattern 41 to 56, wake 16 to 19 CPU minutes with the machine
+       loaded as in CI). CI's wall time is in the README, above the 30
+       minute aim.
    * - 12
      - slow_cold read: one replica cell fires SAE late and misses the 2.5 ns
        stretch goal.

@@ -66,6 +66,33 @@ def test_read_sample_falls_inside_its_cycle():
     assert times == {decks.rise_ns(1) + 8.0}
 
 
+def test_first_access_waits_for_ready():
+    # CLK passes the clock entry from cycle 4, two edges release the reset
+    # synchroniser, one more the wake domain, then twelve wake counts raise
+    # READY at cycle 18; the READY latch lets the edge after that through.
+    assert len(decks.power_up()) == 4 + 2 + 1 + decks.WAKE_CYCLES
+    assert all(cycle.pd for cycle in decks.power_up()[:3])
+
+
+def test_supply_ramp_is_linear_with_a_point_every_step():
+    points = decks.supply_ramp(2.0).split(" ")
+    times = [float(word.rstrip("n")) for word in points[0::2]]
+    levels = points[1::2]
+    assert times[0] == 0 and times[-1] == 2.0
+    assert len(times) == round(2.0 / decks.RAMP_STEP_NS) + 1
+    assert levels[0] == "0" and levels[-1] == "{1.000*vdd}"
+    assert levels[10] == "{0.500*vdd}"
+
+
+def test_power_deck_ramps_slowly_at_reltol_1e3():
+    text = (Path(decks.__file__).parent / "power.sp").read_text()
+    words = " ".join(line.lstrip("+") for line in text.splitlines()
+                     if line.startswith("VDD ") or line.startswith("+ ")).split()
+    assert f"{decks.CELLS_RAMP_NS:.1f}n" in words
+    assert ".option reltol=1e-3" in text
+    assert decks.CELLS_RAMP_NS < decks.rise_ns(2) + 2.0
+
+
 def test_out_of_range_cycle_is_refused():
     with pytest.raises(ValueError):
         decks.stimulus([decks.Cycle(write=True, address=16)])

@@ -36,38 +36,61 @@ whole-macro benches, and as synthesised kit cells in the power bench.
 
 ## 2 Results
 
-The figures below come from `signoff sim` runs of one bench at a time, made on
-2026-12-23 at commit "Freeze sensors and benches", on the schematic with
-estimated wire loads (the column is not drawn yet). CI repeats them in
-`signoff run`. Rows still open stand in signoff/pending with their reason.
+Every figure below is from the schematic with estimated wire loads, because
+the column is not drawn yet. Two sets of `signoff sim` runs, one bench at a
+time, made them on 2026-12-23. The access, reference, trip, mc and snm
+figures come from runs at commit "Freeze sensors and benches". The pattern,
+wake, idle, strike and stability figures come from runs of the decks as now
+committed, with the same circuits. CI repeats every one of them in
+`signoff run`, and rows still open stand in signoff/pending with their
+reason.
 
 | Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
+| function_typical (errors) | 0 | 0 | | | | | met |
+| function (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| pattern_false_flags | 0 | 0 | 0 | 0 | 15 | 0 | open |
+| wake_time (ns) | at most 200 | 131.3 | 132.1 | 130.9 | 131.6 | 131.6 | met |
+| wake_false_flags | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| idle_false_flags | 0 | | | 0 | | | met |
 | read_access (ns) | at most 4 | 1.03 | 1.69 | 0.75 | 1.32 | 1.31 | met |
 | read_access_slow (ns, stretch) | at most 2.5 | | 1.69 | | | | met |
 | reference_startup (ns) | at most 200 | 149.7 | 198.0 | 63.6 | 176.2 | 115.0 | met |
-| sensor_stability (deg) | at least 45 | 85 | no figure | 64.0 | 83.9 | 87.3 | open |
-| strike_missed | 0 | 0 | void run | 0 | 0 | 2 | open |
-| strike_flag_delay (ns) | at most 5 | 2.05 | void run | 1.66 | 2.74 | 4.37 | open |
+| sensor_stability (deg) | at least 45 | 85.4 | 83.7 | 91.1 | 83.9 | 89.4 | met |
+| strike_missed | 0 | 0 | 10 | 0 | 0 | 2 | open |
+| strike_flag_delay (ns) | at most 5 | 2.05 | 25 | 1.66 | 2.74 | 6.69 | open |
 | trip_margin (%) | at least 10, 200 samples | | | 0 on 2 of 8 samples | | | open |
 | read_snm (mV, mean - 3 sigma) | at least 60 | | 174.0 (125 C) | 136.9 (125 C) | | | met |
 | hold_snm (mV, mean - 3 sigma) | at least 60 | | 302.4 (125 C) | 278.4 (125 C) | | | met on a stand-in |
 | mc_failures (200 samples, -40 and 125 C) | 0 | | 0 | 0 | | | met |
-| function_typical, function, pattern_false_flags | 0 | not finished | not finished | not finished | not finished | not finished | open |
-| wake_time, wake_false_flags | 200 ns, 0 | not finished | not finished | not finished | not finished | not finished | open |
-| idle_false_flags | 0 | | | not finished | | | open |
-| power_active, power_down | 400 uW, 1 uA | not finished | | | | | open |
+| power_active (uW) | at most 400 | no figure | | | | | open |
+| power_down (uA) | at most 1 | no figure | | | | | open |
 | model_agreement | 15% | | | | | | not built |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, +0.075, +0.060 | | | | | met |
 
-The strike bench printed a critical charge of 10 fC at typical, slow_cold and
-sf_cold, 15 fC at fast_hot and 5 fC at fs_hot, and a minimum flagged charge of
-3 fC at typical. The flow figures are the slow corner's setup slack and the
-fast corner's hold slack, with a 5% derate, from `make flow-figures`.
-"Not finished" means that the deck ran past its CI limit. A pattern run at
-typical outside CI used over 56 CPU minutes without finishing, so the
-whole-macro decks must be shortened before they can be judged.
+At slow_cold the strike figure of 25 ns is the value given to a flip that
+finds its flag still set from the previous strike, and the worst flip that
+was flagged took 4.05 ns. The strike bench printed a critical charge of
+10 fC at typical, slow_cold and sf_cold, 15 fC at fast_hot and 5 fC at
+fs_hot, and a minimum flagged charge of 3 fC at typical. The flow figures are
+the slow corner's setup slack and the fast corner's hold slack, with a 5%
+derate, from `make flow-figures`.
+
+The CPU time of each bench at one corner is given below, on one thread, with
+up to nine simulations sharing the machine's eight cores, as in CI. The
+whole-macro decks ran about 1.8 times slower this way than in the runs of the
+Review of the first cut (finding R1), which had less beside them: 9.5 CPU
+minutes for the wake deck at typical and 28.7 for the pattern deck.
+
+| Bench | Corner | CPU (min) |
+|---|---|---|
+| idle | fast_hot | 68.0 |
+| pattern | typical, slow_cold, fast_hot, sf_cold, fs_hot | 53.3, 56.2, 40.9, 47.1, 40.5 |
+| wake | typical, slow_cold, fast_hot, sf_cold, fs_hot | 16.9, 19.1, 16.6, 17.9, 16.2 |
+| power | typical | over 10 (not finished) |
+| strike | typical to fs_hot | 8.0 to 9.9 |
+| stability | each corner | 0.2 |
 
 ## 3 Set-up
 
