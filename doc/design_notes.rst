@@ -118,6 +118,19 @@ cycle 5 and the wake count starts at cycle 7, so READY rises at cycle 18 and
 the first access is admitted at cycle 19. The preamble keeps its four spare
 cycles.
 
+2.7 Power deck with the kit-cell sequencer
+------------------------------------------
+At reltol 1e-3 the power deck stopped with "timestep too small" at the clock
+entry, at 1.02 ns with the 2 ns ramp and at 107 ns, a clock edge, with a 20 ns
+ramp. The Yosys netlist of the sequencer drove 96 clock pins from the capture
+clock gate and 131 reset pins from one synchroniser flip-flop, with edges far
+slower than the Liberty's transition limit, which the stock flow never leaves.
+Nets over the Liberty's fanout limit of 8 now get a balanced tree of kit
+buffers, clock nets with the root and tree buffers of the flow, and the deck
+ramps its supplies over 20 ns because the 124 kit registers all resolve as
+the supply crosses the threshold. The deck had not finished after 10 minutes
+in its last run, so it still gives no figure.
+
 3 Sequencer
 ===========
 

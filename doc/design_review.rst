@@ -92,7 +92,7 @@ passes in the last sign-off run, which is named in the README.
      - PDREF holds the start-up off, the start-up kicks the core loop, and
        the bias nets hang on buffered branches outside the loop.
      - startup bench at five corners, met (198 ns at slow_cold). Power bench
-       in power-down: open, it does not finish within its CI limit.
+       in power-down: open, no figure yet.
    * - 9
      - a 300 fC strike leaves the rail far past its hold point for tens of
        ns, so a second strike of the other polarity is missed.
@@ -108,8 +108,8 @@ passes in the last sign-off run, which is named in the README.
      - CLK enters through CLK OR PD, hand-written low-energy input
        registers, gated flag capture, and a power bench that runs the
        synthesised sequencer as kit cells.
-     - power bench at typical. Open: it does not finish within its CI
-       limit, and the kit-cell sequencer alone drew 156 uW.
+     - power bench at typical. Open: no figure yet, and the kit-cell
+       sequencer alone drew 156 uW.
    * - 11
      - CI: a whole-column mismatch bench takes over 1,200 CPU-minutes.
      - fails the CI time limit
