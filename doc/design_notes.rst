@@ -62,7 +62,8 @@ when SAE never fired. The threshold now comes from the supply.
 The whole macro stopped with "timestep too small" at the internal node of the
 kit OR gate at the clock entry, within the first 3 ns, with the sparse solver
 at reltol 1e-4 and with KLU at reltol 1e-3. KLU at reltol 1e-4 runs through,
-so every whole-macro deck sets KLU.
+so every whole-macro deck sets KLU. The named node is only the first one in
+the matrix (2.7).
 
 2.2 XSPICE forces small time steps
 ----------------------------------
@@ -118,18 +119,32 @@ cycle 5 and the wake count starts at cycle 7, so READY rises at cycle 18 and
 the first access is admitted at cycle 19. The preamble keeps its four spare
 cycles.
 
-2.7 Power deck with the kit-cell sequencer
+2.7 Kit-cell sequencer runs stopped on NaN
 ------------------------------------------
-At reltol 1e-3 the power deck stopped with "timestep too small" at the clock
-entry, at 1.02 ns with the 2 ns ramp and at 107 ns, a clock edge, with a 20 ns
-ramp. The Yosys netlist of the sequencer drove 96 clock pins from the capture
-clock gate and 131 reset pins from one synchroniser flip-flop, with edges far
-slower than the Liberty's transition limit, which the stock flow never leaves.
-Nets over the Liberty's fanout limit of 8 now get a balanced tree of kit
-buffers, clock nets with the root and tree buffers of the flow, and the deck
-ramps its supplies over 20 ns because the 124 kit registers all resolve as
-the supply crosses the threshold. The deck had not finished after 10 minutes
-in its last run, so it still gives no figure.
+At reltol 1e-3 the power deck stopped with "timestep too small" at the
+internal node of the clock-entry OR gate. That node is only the first in the
+matrix, and ngspice names the first node that fails its test: with the gate or
+the sequencer moved to the top of the netlist, the named node moved with it
+after the same 2,718 iterations. With ngdebug set, every node of the failing
+iterate is NaN. The OSDI devices read their voltages from the last iterate, so
+each retry at a shorter step is NaN again, down to 1.25e-21 s.
+
+The NaN came where many registers switched together on a slow edge. The Yosys
+netlist drove 96 clock pins from the capture clock gate, with 2.2 ns edges
+against 0.15 ns on CLKI, and 131 reset pins from one flip-flop of the reset
+synchroniser (0.63 pF against its 0.3 pF Liberty limit). With a 20 ns supply
+ramp the run stopped at 106.7 ns, while the capture clock rose through
+mid-rail. Nets over the Liberty's fanout limit of 8 now get a balanced tree of
+kit buffers, clock nets with the root and tree buffers of the flow, and the
+same run goes through. A 2 ns ramp still stopped at 1.02 ns with the trees,
+because the 124 kit registers all resolve as the supply crosses the
+threshold, so the power deck ramps over 20 ns, which ends before RSTN rises.
+
+Run outside CI at typical, the deck then took 25 CPU minutes for 2,849 time
+points and printed 315.2 uW active and 11.65 uA in power-down. Device
+evaluation was 91% of the time, and the kit-cell sequencer holds 5,138 of the
+9,878 transistors. The power-down current is over its 1 uA limit, and its
+source has not been traced yet.
 
 3 Sequencer
 ===========
@@ -257,4 +272,14 @@ each access is the likely cause, because the settle circuit leaves the rails
 away from their hold point for tens of ns at the cold corners (4.2). The
 sensor redesign with a common-mode trip reference addresses it, and the case
 stays open (`signoff sim`, pattern, sf_cold).
+
+4.10 Flags left set after a slow power-up
+-----------------------------------------
+In the power deck, with its 20 ns supply ramp, all 16 flag latches come up set
+while ARM is low. CLR is held high by the reset from the start of the ramp, so
+it has no rising edge once the supply is up, and the latch clears only on that
+edge (4.1). After the reset releases, the sequencer captures the 16 flags and
+sets every ERR bit at about 105 ns. With the 2 ns ramp of the other decks the
+latches come up clear. The clear at reset must not depend on the ramp, so
+this is a design fault, and it is still open.
 

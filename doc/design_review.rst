@@ -67,8 +67,8 @@ passes in the last sign-off run, which is named in the README.
      - blocks trip_margin, or hides false flags
      - The figure is the injected current at trip over the column leakage,
        and a tripped sensor reads 0.
-     - trip bench, 200 samples at fast_hot. Open: a share of the samples
-       trips at rest.
+     - trip bench, 200 samples at fast_hot. Open: 94 of the 200 samples
+       trip at rest.
    * - 6
      - FLAG[3] arrives in the cycle of an ECLR for column 9: with clear over
        set, ERR[3] is lost and CLR[3] erases the latch.

@@ -38,8 +38,8 @@ whole-macro benches, and as synthesised kit cells in the power bench.
 
 Every figure below is from the schematic with estimated wire loads, because
 the column is not drawn yet. Two sets of `signoff sim` runs, one bench at a
-time, made them on 2026-12-23. The access, reference, trip, mc and snm
-figures come from runs at commit "Freeze sensors and benches". The pattern,
+time, made them on 2026-12-23. The access, reference, mc and snm figures come
+from runs at commit "Freeze sensors and benches". The pattern,
 wake, idle, strike and stability figures come from runs of the decks as now
 committed, with the same circuits. CI repeats every one of them in
 `signoff run`, and rows still open stand in signoff/pending with their
@@ -59,15 +59,21 @@ reason.
 | sensor_stability (deg) | at least 45 | 85.4 | 83.7 | 91.1 | 83.9 | 89.4 | met |
 | strike_missed | 0 | 0 | 10 | 0 | 0 | 2 | open |
 | strike_flag_delay (ns) | at most 5 | 2.05 | 25 | 1.66 | 2.74 | 6.69 | open |
-| trip_margin (%) | at least 10, 200 samples | | | 0 on 2 of 8 samples | | | open |
+| trip_margin (%) | at least 10, 200 samples | | | 0 on 79 of 165 samples, 35 void | | | open |
 | read_snm (mV, mean - 3 sigma) | at least 60 | | 174.0 (125 C) | 136.9 (125 C) | | | met |
 | hold_snm (mV, mean - 3 sigma) | at least 60 | | 302.4 (125 C) | 278.4 (125 C) | | | met on a stand-in |
 | mc_failures (200 samples, -40 and 125 C) | 0 | | 0 | 0 | | | met |
-| power_active (uW) | at most 400 | no figure | | | | | open |
-| power_down (uA) | at most 1 | no figure | | | | | open |
+| power_active (uW) | at most 400 | 315.2 (40 minute limit) | | | | | open |
+| power_down (uA) | at most 1 | 11.65 (40 minute limit) | | | | | open |
 | model_agreement | 15% | | | | | | not built |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, +0.075, +0.060 | | | | | met |
+
+The trip and power figures come from the clean-clone run of `.ci/run` at
+commit "Design note on the power deck" (section 5). That run gave the power
+deck 40 minutes, and it needed about 30 at the end of the run. Its CI limit
+is now its 15 minute budget, so the power rows give no figure in CI, and the
+power-down current is over its limit anyway.
 
 At slow_cold the strike figure of 25 ns is the value given to a flip that
 finds its flag still set from the previous strike, and the worst flip that
@@ -88,7 +94,7 @@ minutes for the wake deck at typical and 28.7 for the pattern deck.
 | idle | fast_hot | 68.0 |
 | pattern | typical, slow_cold, fast_hot, sf_cold, fs_hot | 53.3, 56.2, 40.9, 47.1, 40.5 |
 | wake | typical, slow_cold, fast_hot, sf_cold, fs_hot | 16.9, 19.1, 16.6, 17.9, 16.2 |
-| power | typical | over 10 (not finished) |
+| power | typical | about 32, mostly alone |
 | strike | typical to fs_hot | 8.0 to 9.9 |
 | stability | each corner | 0.2 |
 
@@ -125,8 +131,11 @@ built.
 
 ## 5 Last run
 
-A whole `.ci/run` on a clean clone was started at commit "Add rail sensors,
-flag latch, reference and strike bench" and stopped part-way, after the
-pattern decks had run for over 50 minutes, because the whole-macro decks had
-no CI limits yet. CI's wall time is therefore not recorded yet. With the
-limits now in the configuration, the longest deck stops after 25 minutes.
+A whole `.ci/run` on a clean clone at commit "Design note on the power deck"
+ended SIGNOFF OPEN, with function_typical met and every failing row on the
+pending list. Its `make test` took 7,057 s. The power deck was dispatched last
+and ran for about 30 minutes alone at the end, so its CI limit is now its
+15 minute budget, which takes about 17 minutes off that time. The whole-macro
+decks are memory-bound and take about 490 of CI's 750 CPU minutes, so CI
+needs about 100 minutes on eight cores, over the 60 minute ceiling, until the
+sensor pair and flag latch shed half their devices.
