@@ -37,13 +37,13 @@ whole-macro benches, and as synthesised kit cells in the power bench.
 ## 2 Results
 
 Every figure below is from the schematic with estimated wire loads, because
-the column is not drawn yet. Two sets of `signoff sim` runs, one bench at a
-time, made them on 2026-12-23. The access, reference, mc and snm figures come
-from runs at commit "Freeze sensors and benches". The pattern,
-wake, idle, strike and stability figures come from runs of the decks as now
-committed, with the same circuits. CI repeats every one of them in
-`signoff run`, and rows still open stand in signoff/pending with their
-reason.
+the column is not drawn yet. Most come from two sets of `signoff sim` runs,
+one bench at a time, made on 2026-12-23. The access, reference, mc and snm
+figures come from runs at commit "Freeze sensors and benches". The pattern,
+wake, idle, strike and stability figures come from runs of the present decks
+on the same circuits, and the clean-clone run of section 5 printed the same
+values. CI repeats every one of them in `signoff run`, and rows still open
+stand in signoff/pending with their reason.
 
 | Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
