@@ -262,10 +262,10 @@ def netlist(waves, sequencer, options, ramp_ns):
              "* from a state it can really reach. The ramp carries a breakpoint every",
              "* 100 ps: at reltol 1e-3 one step of 350 ps across the threshold region,",
              "* where every device turns on at once, ends in 'timestep too small'."]
-    lines += wrap(supply_ramp(ramp_ns).split(" "), "VDD    vdd    0 PWL(")
-    lines[-1] += " )"
-    lines += wrap(supply_ramp(ramp_ns).split(" "), "VBENCH vbench 0 PWL(")
-    lines[-1] += " )"
+    ramp = supply_ramp(ramp_ns).split(" ")
+    for source in ("VDD    vdd    0", "VBENCH vbench 0"):
+        lines += wrap(ramp, f"{source} PWL(")
+        lines[-1] += " )"
     lines += [""]
     pins = [name.lower() if name not in ("VDD", "VSS") else {"VDD": "vdd", "VSS": "0"}[name]
             for name in MACRO_PINS]
