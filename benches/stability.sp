@@ -12,7 +12,7 @@ CVBN vbn 0 1p
 CVBP vbp 0 1p
 
 * supply-side sensor, bypass open
-XSD vddv vdd setn vbn vbp vdd 0 gfd gmd bics_vdd_loop
+XSD vddv 0 vdd setn vbn vbp vdd 0 gfd gmd bics_vdd_loop
 VID gmd gfd dc 0 ac {1-inj}
 IID 0 gfd dc 0 ac {inj}
 * est. column load on the rail: storage nodes, straps and well, and the
@@ -21,13 +21,13 @@ CRD vddv 0 {crail}
 RRD vddv 0 {(vdd-0.12)/ileak}
 
 * ground-side sensor, bypass open
-XSS vssv 0 setp vbn vbp vdd 0 gfs gms bics_vss_loop
+XSS vssv 0 vdd setp vbn vbp vdd 0 gfs gms bics_vss_loop
 
 * a second sensor pair on the same bias nets, with its bypass closed as in
 * an accessed column; instantiating the cells also brings in the loop-open
 * subcircuits above
-XPD vddp 0 setnp vbn vbp vdd 0 bics_vdd
-XPS vssp vdd setpp vbn vbp vdd 0 bics_vss
+XPD vddp vdd 0 setnp vbn vbp vdd 0 bics_vdd
+XPS vssp vdd 0 setpp vbn vbp vdd 0 bics_vss
 VIS gms gfs dc 0 ac {1-inj}
 IIS 0 gfs dc 0 ac {inj}
 CRS vssv 0 {crail}
@@ -36,19 +36,9 @@ RRS vdd vssv {(vdd-0.12)/ileak}
 .param inj=0 crail=60f ileak=1n
 .nodeset v(xref.vn)=0.25 v(xref.vp)={vdd-0.55} v(vbn)=0.42 v(vbp)={vdd-0.7}
 .nodeset v(vddv)={vdd-0.11} v(gfd)={vdd-0.5} v(vssv)=0.11 v(gfs)=0.45
-* hold state: settle copies off, trip inverters released
-.nodeset v(setn)={vdd} v(xsd.y)={vdd} v(xsd.dl)=0 v(xsd.boost)=0 v(xsd.boostb)={vdd}
-.nodeset v(setp)=0 v(xss.y)=0 v(xss.dl)={vdd} v(xss.boost)=0 v(xss.boostb)={vdd}
+* hold state: trip inverters released
+.nodeset v(setn)={vdd} v(setp)=0
 .nodeset v(xsd.x)=0.1 v(xss.x)={vdd-0.1}
-
-* settle logic pinned at hold
-* The path from SETN through BOOST to the settle copies has a metastable DC
-* solution (at slow_cold SETN half-tripped with BOOST on), so T, the gate
-* that decides BOOST, is held by a source at its hold value. T is outside the
-* follower loop and reaches GF only through the copy switches, which stay
-* off, so the loop gain measured here is unchanged.
-VPTD xsd.t 0 dc 0
-VPTS xss.t 0 dc {vdd}
 
 * ----------------------------------------------------------------------------
 * Loop gain
@@ -62,14 +52,12 @@ let pm = 1e3
 let lost = 0
 
 * operating point of the loop sensors
-* The pins carry only leakage when the free gates would drive T to the same
-* value, that is when the pinned point is a DC solution without them.
 op
 let opsetn = v(setn)
 let opsetp = v(setp)
-let pind = i(vptd)
-let pins = i(vpts)
-echo "operating point: setn $&opsetn V, setp $&opsetp V, T pin currents $&pind A and $&pins A"
+let opvd = v(vddv)
+let opvs = v(vssv)
+echo "operating point: setn $&opsetn V, setp $&opsetp V, vddv $&opvd V, vssv $&opvs V"
 foreach c 30f 70f
   alterparam crail=$c
   alterparam inj=0

@@ -34,8 +34,8 @@ XSENSE BL BLB SAE Q VDD VSS      senseamp
 * ----------------------------------------------------------------------------
 * Rail sensors and flag
 * ----------------------------------------------------------------------------
-XSVDD  VDDV BYPB SETN VBN VBP VDD VSS  bics_vdd
-XSVSS  VSSV BYP SETP VBN VBP VDD VSS   bics_vss
+XSVDD  VDDV BYP BYPB SETN VBN VBP VDD VSS  bics_vdd
+XSVSS  VSSV BYP BYPB SETP VBN VBP VDD VSS  bics_vss
 XFLAG  SETN SETP ARM CLR FLAG VDD VSS  flaglatch
 
 * ----------------------------------------------------------------------------

@@ -19,17 +19,14 @@ XMNS3  SA     SETP  VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.087p as=0
 * Clear pulse on the rising CLR edge
 * ----------------------------------------------------------------------------
 * A level clear would erase a set that ends while CLR is still high, so only
-* the first few hundred picoseconds of CLR act on the latch.
-XMPC0  CD1    CLR   VDD    VDD  sg13_lv_pmos w=0.30u l=0.50u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMNC0  CD1    CLR   VSS    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1 ad=0.044p as=0.044p pd=0.88u ps=0.88u
-XMPC1  CD2    CD1   VDD    VDD  sg13_lv_pmos w=0.30u l=0.50u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMNC1  CD2    CD1   VSS    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1 ad=0.044p as=0.044p pd=0.88u ps=0.88u
-XMPC2  CD3    CD2   VDD    VDD  sg13_lv_pmos w=0.30u l=0.50u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMNC2  CD3    CD2   VSS    VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1 ad=0.044p as=0.044p pd=0.88u ps=0.88u
-XMPC3  CPB    CLR   VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMPC4  CPB    CD3   VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMNC3  CPB    CLR   CM     VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMNC4  CM     CD3   VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+* the first few hundred picoseconds of CLR act on the latch. The long
+* devices of the inverter set the pulse width.
+XMPC0  CD     CLR   VDD    VDD  sg13_lv_pmos w=0.15u l=1.5u ng=1 ad=0.044p as=0.044p pd=0.88u ps=0.88u
+XMNC0  CD     CLR   VSS    VSS  sg13_lv_nmos w=0.15u l=1.5u ng=1 ad=0.044p as=0.044p pd=0.88u ps=0.88u
+XMPC1  CPB    CLR   VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMPC2  CPB    CD    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMNC1  CPB    CLR   CM     VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMNC2  CM     CD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
 * ----------------------------------------------------------------------------
 * NAND latch: Q = nand(SB, N1), N1 = nand(Q, CPB)
@@ -44,10 +41,10 @@ XMNL2  N1     Q     NM     VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.087p as=0
 XMNL3  NM     CPB   VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
 * ----------------------------------------------------------------------------
-* Output buffer
+* Output
 * ----------------------------------------------------------------------------
-XMPO0  QB     Q     VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
-XMNO0  QB     Q     VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMPO1  FLAG   QB    VDD    VDD  sg13_lv_pmos w=2.00u l=0.13u ng=2 ad=0.290p as=0.580p pd=0.58u ps=3.16u
-XMNO1  FLAG   QB    VSS    VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.290p as=0.290p pd=2.58u ps=2.58u
+* FLAG is taken from N1, so Q carries no load. It dips low only during a
+* clear pulse that a set overrides, and the capture samples it twice after.
+XMPO   FLAG   N1    VDD    VDD  sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.290p as=0.290p pd=2.58u ps=2.58u
+XMNO   FLAG   N1    VSS    VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 .ends flaglatch
