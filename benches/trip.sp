@@ -179,8 +179,10 @@ foreach side 0 1
       let found = found + 1 + 0*a[32]
     end
   end
-  let leakn = leak*1e9
-  echo "sensor $name: at zero injection output=$&rest V, rail=$&rail V, leakage=$&leakn nA"
+  if found eq 32
+    let leakn = leak*1e9
+    echo "sensor $name: at zero injection output=$&rest V, rail=$&rail V, leakage=$&leakn nA"
+  end
 
   * cell data, worst margin at each point
   let cells = 0*out + vsup
