@@ -205,13 +205,15 @@ now acts only on its rising edge.
 4.2 Rails far from hold after the bypass opens
 ----------------------------------------------
 The bleed alone needed tens of ns to bring a rail from the supply to its hold
-point. Two capacitors from the local BYP node now step the rail and gate
-toward hold, and a scaled copy of the input stage (same current densities)
-speeds the loop without moving the hold point. A short pulse from the BYPB
-edge, a hold detector that sees the rail far above hold, and a tripped SETN or
-SETP turn the copy on. The rail was within 10 to 20 mV of hold 3 ns after the
-bypass opened in a development bench; this was not rerun on the final
-netlists.
+point. Two capacitors from the local BYP node step the rail and the gate
+toward hold as the bypass opens. The first cut added a scaled copy of the
+input stage, switched on by a pulse, a hold detector and a tripped sensor.
+That settle logic was removed when the sensors were rebuilt (4.11), because it
+kept the ground-side copy on for tens of ns at slow_cold, hid most of the
+rail current from the mirror and had a half-tripped DC solution. The rail now
+settles through the follower loop from the step alone, and a ground-side strike
+of 300 fC landed 20 ns after the bypass opened is still missed at fs_hot
+(strike bench, commit "Sensor pair and flag latch rebuilt").
 
 4.3 Ground-side trip point too close to hold
 --------------------------------------------
@@ -226,14 +228,14 @@ more than 5 ns. This is still open.
 
 4.5 Stability bench without an operating point at slow_cold
 -----------------------------------------------------------
-The loop-gain bench found no operating point at slow_cold, because the settle
-logic (SETN to BOOST to the boost copy) has a half-tripped DC solution, and at
-fast_hot the old bench measured that other loop (64 degrees). The bench now
-holds each sensor's BOOST decision node T at its hold level with a bench
-source. T is outside the follower loop and the copy switches it drives are
-off, so the loop under test is unchanged (85.35 degrees at typical, pinned or
-not), and the source carries only leakage. The phase margin is 83.7 to 91.1
-degrees at the five corners (`signoff sim`, stability, each corner).
+The loop-gain bench found no operating point at slow_cold, because the first
+cut's settle logic (SETN to BOOST to the boost copy) had a half-tripped DC
+solution, and at fast_hot the bench measured that other loop (64 degrees). A
+bench source then pinned the decision node at its hold level. The rebuilt
+sensors (4.11) have no settle logic, so the pin is gone and the operating
+point is found at every corner. The phase margin is 82.6 to 88.5 degrees at
+the five corners, with SETN and SETP released at the operating point
+(`signoff sim`, stability, each corner, on the rebuilt sensors).
 
 4.6 Strike order in the bench
 -----------------------------
@@ -244,10 +246,16 @@ and a flip that finds its flag already high counts as missed.
 
 4.7 Trip bench without a DC solution
 ------------------------------------
-A DC sweep does not converge with the bistable cells and the reference, so the
-trip bench ramps the injected current slowly in a transient, which reads about
-10% high. A 5 ns time step made the rail overshoot when the bypass opened and
-gave a false trip; the step is now 1 ns.
+A plain DC sweep did not converge with the bistable cells and the reference,
+so the first trip bench ramped the injected current in a transient. It read
+a sensor that never tripped as the ramp's end, lost runs at the ramp's abrupt
+end and took the leakage from copy cells with other mismatch draws. The
+bench now starts each sensor's DC sweep from a hold state pinned by bench
+conductances, releases the pins in half-decade steps before any injection,
+and reads SETN and SETP apart. The leakage is the sum of the source currents
+of the column's own pull-ups and pull-downs at zero injection. On the first
+cut the DC trip points agreed with slow ramps within 0.4 to 1.5% (fast_hot,
+one sample).
 
 4.8 Flag still set when the next strike lands
 ---------------------------------------------
@@ -283,3 +291,68 @@ sets every ERR bit at about 105 ns. With the 2 ns ramp of the other decks the
 latches come up clear. The clear at reset must not depend on the ramp, so
 this is a design fault, and it is still open.
 
+4.11 Sensor pair and flag latch rebuilt with fewer devices
+---------------------------------------------------------
+The sensor pair and the flag latch took 140 devices a column, 2,240 of the
+5,256 devices in every whole-macro deck. They now take 49. The settle logic
+went (4.2), the four mirror copies are one four-finger device, the bleed is
+one long device, the rppd source resistors went (they dropped about 7 mV at
+the hold current, so they barely degenerated the mirror), and the flag latch
+makes its clear pulse with one slow inverter and drives FLAG from its second
+node. The stability bench gives 82.6 to 88.5 degrees, and the strike bench
+misses no flip at typical and fast_hot, with the worst flag delay 1.47 and
+1.25 ns (`signoff sim`, strike and stability, each corner, on the commit
+"Sensor pair and flag latch rebuilt").
+
+4.12 Ground-side copies starved by their cascode
+-------------------------------------------------
+With its gate on VDD the first cut's cascode held the copies' drain near
+0.78 V while MN1's drain sat at 0.11 V, so the mirror ratio was 6.6 to 7, not
+4, and the sensor tripped at rest. A cascode gated by VBN then starved the
+copies, because VBN is only 0.42 V at typical and 0.45 V at slow_cold. A
+minimum cascode passed too little current for X to fall at typical. A wide
+one worked at typical, but at slow_cold it left the copies 34 mV above VSS at
+hold and 6 mV during a strike, and no large ground-side strike was flagged.
+The cascode is now gated by the mirror gate itself. At a long channel
+(l = 0.5 um, like the replica) it holds the copies about 30 mV below the rail
+(0.061 V against 0.091 V at slow_cold) and follows the rail up during a
+strike. A short-channel cascode on the same gate left them at 13 mV.
+
+4.13 Supply-side copies in triode behind a gate-driven cascode
+---------------------------------------------------------------
+The same mirror-gate cascode on the supply side held the copies only 28 mV
+below VDD at slow_cold, because the short pMOS cascode has the higher
+threshold. X then stalled at 0.38 V and supply-side strikes after the first
+were missed at slow_cold and fs_hot. The supply side keeps a small cascode
+gated by VBP, which has 0.6 to 0.7 V of headroom at every corner.
+
+4.14 Ground-side gate did not follow the rail
+---------------------------------------------
+The nMOS replica's gate sees the substrate rather than the rail, so a 0.28 V
+rise of VSSV moved GF by only 0.06 V and no ground-side strike tripped the
+sensor at typical. A 5 x 5 um MIM capacitor from VSSV to GF now couples the
+rise, and GF follows about 60% of it. The supply-side replica sits in its own
+well on VDDV and needs no such capacitor.
+
+4.15 Mirror gate held across the bypass close, set aside
+--------------------------------------------------------
+Cutting the replica's source and the bleed while the bypass is closed keeps
+GF at its hold value, so a detection under way at an access edge could finish.
+GF then floats whenever the bypass stays closed for long (power-up, wake,
+power-down). From the operating point it sat at 1.187 V against 0.79 V at
+hold, the rail took over 50 ns to settle after the first opening, and a
+300 fC flip 20 ns after the opening was missed at typical. Holding the gate
+needs a hold signal that is active only for an access, or a defined start,
+so the hold is not built yet and strikes just before an access edge stay open.
+
+4.16 Slow release after a large strike at the cold corners
+----------------------------------------------------------
+With half a bias unit of load on SETN and SETP, a sensor tripped by a strike
+of 15 to 200 fC stayed tripped for 24 to 35 ns at slow_cold and sf_cold, past
+the clear 25 ns later, so the set-dominant latch kept the flag and the next
+flip found it high (six misses at each of the two corners). A whole unit of
+load brings slow_cold to no miss and sf_cold to four, with the worst flag
+delay 2.33 ns at slow_cold (`signoff sim`, strike). The rest at sf_cold is
+still open. A large strike on a node storing 0 also pumps VDDV 0.3 to 0.4 V
+above VDD, where the threshold clamp leaves it for tens of ns, and the extra
+cell current holds the ground-side sensor tripped.

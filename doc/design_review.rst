@@ -172,3 +172,125 @@ resolution and what covers it.
      - Still open. Only the power bench runs the synthesised sequencer, at
        typical.
      - signoff/pending.
+
+3 Review of the first cut
+=========================
+
+The first cut was simulated by a reviewer who had no part in it, on clones
+of the project, and twelve findings came back with the runs that showed them.
+The table below gives each finding, the fix, the case that covers it and
+whether that case passes. Status refers to the runs named in the README. R8,
+the sequencer's power, belongs to the next stage of the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 30 38
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - R1
+     - Whole-macro decks give no figure in CI.
+     - Function decks set reltol 1e-3 in their own text. The sensor pair and
+       flag latch shed devices from 140 to 49 a column (design notes 4.11).
+     - CI wall time in the README. Open: over the 60 minute ceiling, and the
+       power deck with the kit-cell sequencer needs more than its budget.
+   * - R2
+     - Strike runs void at slow_cold and fast_hot, and a flag still set
+       from the previous strike.
+     - Bench counts a flag high before a strike as a miss and prints the
+       SETN and SETP release. Circuit: settle logic removed, whole-unit
+       loads on SETN and SETP.
+     - strike bench. Bench part passes. Open: at slow_cold and sf_cold the
+       release after 15 to 200 fC takes 24 to 35 ns (design notes 4.16).
+   * - R3
+     - 7 fC flips flagged after 6.7 ns at fs_hot.
+     - Short wide inverter input devices, so X need not swing far.
+     - strike bench at fs_hot. Passes for the charge grid on a settled
+       column (worst 4.29 ns on the rebuilt sensors).
+   * - R4
+     - Ground-side sensor trips at rest at fast_hot.
+     - Copies held at the input's drain voltage by a cascode on the mirror
+       gate (design notes 4.12). Mirror area unchanged.
+     - trip bench, fast_hot. Eight samples read 209 to 400%. Open: the
+       200-sample run is the CI run, and sigma has not been brought to
+       34 nA by area.
+   * - R5
+     - Trip bench reads a dead sensor as a pass.
+     - DC sweep per sensor from a pinned hold, SETN and SETP apart, failing
+       figure when a sensor never trips, leakage from the column's own cells
+       (design notes 4.7).
+     - trip bench. Passes on eight samples.
+   * - R6
+     - Stability bench without an operating point at slow_cold.
+     - Settle logic removed, so the operating point is found unpinned.
+     - stability bench, 82.6 to 88.5 degrees at the five corners. Open: the
+       run at the corner's largest column leakage.
+   * - R7
+     - 300 fC missed 20 ns after the bypass opens at slow_cold, with a
+       bias-dependent strike source.
+     - Boost logic removed.
+     - Open: the bias-dependent strike source and the cases after the
+       bypass opens at every corner.
+   * - R8
+     - Sequencer power at typical.
+     - Next stage (gated clock for ERR and idle registers).
+     - power bench. Open.
+   * - R9
+     - mc slice uses kit gates for the wordline driver.
+     - Not started.
+     - Open.
+   * - R10
+     - hold SNM on rails set by bench sources.
+     - Not started.
+     - Open (signoff/pending, hold-snm-sensors).
+   * - R11
+     - 100 ps step turns verdicts near the trip point.
+     - Strike bench step of at most 10 ps after each strike.
+     - strike bench. See the README for the run.
+   * - R12
+     - Strikes in the first 10 ns after the bypass opens are flagged late or
+       not at all.
+     - Step capacitors kept, settle logic removed. The common-mode reference
+       of the plan is not built yet.
+     - Open: strike cases after the bypass opens.
+
+4 Second review of the sensor plan
+==================================
+
+The revised plan for the settle window and the access edge was read by one
+more reviewer. The table below gives each finding and its state in the
+rebuilt sensors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 30 38
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - 13
+     - A flip just before an access edge is lost when the bypass closes.
+     - Mirror gate held across the close. Tried and set aside, because the
+       held gate floats over long closures (design notes 4.15).
+     - Open: strikes 6 to 0 ns before an access edge and before PD.
+   * - 14
+     - A capacitive step alone cannot land the rail at hold at every corner.
+     - Step for gain, common-mode reference for accuracy.
+     - Open: the common-mode reference is not built, and the release-only
+       runs are still to come.
+   * - 15
+     - The common-mode reference alone is too slow at slow_cold.
+     - Step and reference together.
+     - Open, as 14.
+   * - 16
+     - The rail-charge threshold is too high at fast_hot with a 250 nA trip.
+     - Trip point near twice the leakage. The supply side trips 92 to 174 nA
+       over hold at fast_hot (eight samples).
+     - Open: the threshold sum is not printed yet.
+   * - 17
+     - Sub-critical strikes in three neighbours lift the common-mode mean.
+     - Clamped share of the common-mode line.
+     - Open, with the common-mode reference.

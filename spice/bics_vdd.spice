@@ -38,11 +38,11 @@ XMPK   X      VBP    D2     VDD    sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as
 * sink, one and a half units: trips at 1.5 times the bleed in MP1
 XMN3   X      VBN    VSS    VSS    sg13_lv_nmos w=0.75u l=2u ng=1 ad=0.2175p as=0.2175p pd=2.08u ps=2.08u
 
-* current-source-load inverter, half a unit of load
+* current-source-load inverter, one unit of load for a fast release
 * MN4 is short and wide, so SETN falls once X passes a threshold, and X
 * need not swing near the rail at slow_cold.
 XMN4   SETN   X      VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMP5   SETN   VBP    VDD    VDD    sg13_lv_pmos w=0.25u l=2u ng=1 ad=0.0725p as=0.0725p pd=1.08u ps=1.08u
+XMP5   SETN   VBP    VDD    VDD    sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * ----------------------------------------------------------------------------
 * Bypass

@@ -39,9 +39,9 @@ XMNK   X      GM     D2     VSS    sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=1.7
 * source, one and a half units: trips at 1.5 times the bleed in MN1
 XMP3   X      VBP    VDD    VDD    sg13_lv_pmos w=0.75u l=2u ng=1 ad=0.2175p as=0.2175p pd=2.08u ps=2.08u
 
-* current-source-load inverter, SETP active high, half a unit of load
+* current-source-load inverter, SETP active high, one unit of load
 XMP4   SETP   X      VDD    VDD    sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMN5   SETP   VBN    VSS    VSS    sg13_lv_nmos w=0.25u l=2u ng=1 ad=0.0725p as=0.0725p pd=1.08u ps=1.08u
+XMN5   SETP   VBN    VSS    VSS    sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * ----------------------------------------------------------------------------
 * Bypass
