@@ -146,6 +146,15 @@ evaluation was 91% of the time, and the kit-cell sequencer holds 5,138 of the
 9,878 transistors. The power-down current is over its 1 uA limit, and its
 source has not been traced yet.
 
+2.8 Pattern deck stopped at slow_cold after the sensor rebuild
+-------------------------------------------------------------
+In the clean-clone CI run on the rebuilt sensors the pattern deck at
+slow_cold stopped at 747 ns with "timestep too small" at the internal node of
+the clock-entry OR gate (a kit sg13g2_or2_2), the node where the power deck
+also stopped at reltol 1e-3. The first-cut deck ran through at slow_cold, and
+the other four corners ran through on the rebuilt sensors. The cause is not
+traced, so function and pattern_false_flags have no value at slow_cold.
+
 3 Sequencer
 ===========
 
@@ -279,7 +288,10 @@ its clear. The other four corners set no flag. The release of the bypass after
 each access is the likely cause, because the settle circuit leaves the rails
 away from their hold point for tens of ns at the cold corners (4.2). The
 sensor redesign with a common-mode trip reference addresses it, and the case
-stays open (`signoff sim`, pattern, sf_cold).
+stays open (`signoff sim`, pattern, sf_cold). On the rebuilt sensors with a whole
+bias unit of load on SETN and SETP the pattern at sf_cold set no flag (the
+clean-clone CI run at "Pending list for the rebuilt sensors"). With half a
+unit it still set 15, so the slow release of 4.16 is the likely cause.
 
 4.10 Flags left set after a slow power-up
 -----------------------------------------

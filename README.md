@@ -37,66 +37,60 @@ whole-macro benches, and as synthesised kit cells in the power bench.
 ## 2 Results
 
 Every figure below is from the schematic with estimated wire loads, because
-the column is not drawn yet. Most come from two sets of `signoff sim` runs,
-one bench at a time, made on 2026-12-23. The access, reference, mc and snm
-figures come from runs at commit "Freeze sensors and benches". The pattern,
-wake, idle, strike and stability figures come from runs of the present decks
-on the same circuits, and the clean-clone run of section 5 printed the same
-values. CI repeats every one of them in `signoff run`, and rows still open
-stand in signoff/pending with their reason.
+the column is not drawn yet. All come from the clean-clone run of `.ci/run`
+in section 5 (`signoff run`, at commit "Pending list for the rebuilt
+sensors"), except the power figures, which come from the earlier clean-clone
+run at commit "Design note on the power deck" with the first-cut sensors and
+a 40 minute limit. Rows still open stand in signoff/pending with their reason.
 
 | Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
 | function_typical (errors) | 0 | 0 | | | | | met |
-| function (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| pattern_false_flags | 0 | 0 | 0 | 0 | 15 | 0 | open |
+| function (errors) | 0 | 0 | no value | 0 | 0 | 0 | open |
+| pattern_false_flags | 0 | 0 | no value | 0 | 0 | 0 | open |
 | wake_time (ns) | at most 200 | 131.3 | 132.1 | 130.9 | 131.6 | 131.6 | met |
 | wake_false_flags | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | idle_false_flags | 0 | | | 0 | | | met |
 | read_access (ns) | at most 4 | 1.03 | 1.69 | 0.75 | 1.32 | 1.31 | met |
 | read_access_slow (ns, stretch) | at most 2.5 | | 1.69 | | | | met |
 | reference_startup (ns) | at most 200 | 149.7 | 198.0 | 63.6 | 176.2 | 115.0 | met |
-| sensor_stability (deg) | at least 45 | 85.4 | 83.7 | 91.1 | 83.9 | 89.4 | met |
-| strike_missed | 0 | 0 | 10 | 0 | 0 | 2 | open |
-| strike_flag_delay (ns) | at most 5 | 2.05 | 25 | 1.66 | 2.74 | 6.69 | open |
-| trip_margin (%) | at least 10, 200 samples | | | 0 on 79 of 165 samples, 35 void | | | open |
-| read_snm (mV, mean - 3 sigma) | at least 60 | | 174.0 (125 C) | 136.9 (125 C) | | | met |
-| hold_snm (mV, mean - 3 sigma) | at least 60 | | 302.4 (125 C) | 278.4 (125 C) | | | met on a stand-in |
+| sensor_stability (deg) | at least 45 | 85.9 | 84.2 | 88.5 | 83.5 | 87.6 | met |
+| strike_missed | 0 | 0 | 0 | 0 | 4 | 2 | open |
+| strike_flag_delay (ns) | at most 5 | 1.53 | 2.33 | 1.30 | 25 | 25 | open |
+| trip_margin (%) | at least 10, 200 samples | | | 0 (29 of 200 under 10) | | | open |
+| read_snm (mV, mean - 3 sigma) | at least 60 | | | 136.9 (125 C) | | | met |
+| hold_snm (mV, mean - 3 sigma) | at least 60 | | | 278.4 (125 C) | | | met on a stand-in |
 | mc_failures (200 samples, -40 and 125 C) | 0 | | 0 | 0 | | | met |
-| power_active (uW) | at most 400 | 315.2 (40 minute limit) | | | | | open |
-| power_down (uA) | at most 1 | 11.65 (40 minute limit) | | | | | open |
+| power_active (uW) | at most 400 | 315.2 (first-cut sensors, 40 minute limit) | | | | | open |
+| power_down (uA) | at most 1 | 11.65 (first-cut sensors, 40 minute limit) | | | | | open |
 | model_agreement | 15% | | | | | | not built |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, +0.075, +0.060 | | | | | met |
 
-The trip and power figures come from the clean-clone run of `.ci/run` at
-commit "Design note on the power deck" (section 5). That run gave the power
-deck 40 minutes, and it needed about 30 at the end of the run. Its CI limit
-is now its 15 minute budget, so the power rows give no figure in CI, and the
-power-down current is over its limit anyway.
-
-At slow_cold the strike figure of 25 ns is the value given to a flip that
-finds its flag still set from the previous strike, and the worst flip that
-was flagged took 4.05 ns. The strike bench printed a critical charge of
-10 fC at typical, slow_cold and sf_cold, 15 fC at fast_hot and 5 fC at
-fs_hot, and a minimum flagged charge of 3 fC at typical. The flow figures are
-the slow corner's setup slack and the fast corner's hold slack, with a 5%
-derate, from `make flow-figures`.
+At fs_hot and sf_cold the strike figure of 25 ns is the value given to a
+missed flip. The worst flagged flips took 4.72 ns at fs_hot and 1.55 ns at
+sf_cold. The fs_hot misses are 300 fC ground-side strikes landed 20 ns after
+the bypass opens, and the sf_cold misses are flips that find the flag still
+set from the previous strike. The trip figure is the worst of 200 fast_hot
+samples. 22 samples read 0 because the supply-side sensor trips at rest. The
+flow figures are the slow corner's setup slack and the fast corner's hold
+slack, with a 5% derate, from `make flow-figures`.
 
 The CPU time of each bench at one corner is given below, on one thread, with
-up to nine simulations sharing the machine's eight cores, as in CI. The
-whole-macro decks ran about 1.8 times slower this way than in the runs of the
-Review of the first cut (finding R1), which had less beside them: 9.5 CPU
-minutes for the wake deck at typical and 28.7 for the pattern deck.
+up to nine simulations sharing the machine's eight cores, as in CI.
 
 | Bench | Corner | CPU (min) |
 |---|---|---|
-| idle | fast_hot | 68.0 |
-| pattern | typical, slow_cold, fast_hot, sf_cold, fs_hot | 53.3, 56.2, 40.9, 47.1, 40.5 |
-| wake | typical, slow_cold, fast_hot, sf_cold, fs_hot | 16.9, 19.1, 16.6, 17.9, 16.2 |
-| power | typical | about 32, mostly alone |
-| strike | typical to fs_hot | 8.0 to 9.9 |
+| idle | fast_hot | 46 |
+| pattern | typical, slow_cold, fast_hot, sf_cold, fs_hot | 34.3, 25.9 (stopped at 747 ns), 32.7, 36.6, 31.9 |
+| wake | typical, slow_cold, fast_hot, sf_cold, fs_hot | 11.7, 12.0, 11.2, 12.2, 11.0 |
+| power | typical | over its 15 minute limit |
+| strike | typical to fs_hot | 5.3 to 5.9 |
 | stability | each corner | 0.2 |
+
+These are the wall times of one-thread runs in that CI run. Before the sensor
+rebuild the same decks took 53.3 to 40.5 minutes (pattern), 16.2 to 19.1
+(wake), 68 (idle) and 8 to 10 (strike).
 
 ## 3 Set-up
 
@@ -131,11 +125,11 @@ built.
 
 ## 5 Last run
 
-A whole `.ci/run` on a clean clone at commit "Design note on the power deck"
-ended SIGNOFF OPEN, with function_typical met and every failing row on the
-pending list. Its `make test` took 7,057 s. The power deck was dispatched last
-and ran for about 30 minutes alone at the end, so its CI limit is now its
-15 minute budget, which takes about 17 minutes off that time. The whole-macro
-decks are memory-bound and take about 490 of CI's 750 CPU minutes, so CI
-needs about 100 minutes on eight cores, over the 60 minute ceiling, until the
-sensor pair and flag latch shed half their devices.
+A whole `.ci/run` on a clean clone at commit "Pending list for the rebuilt
+sensors" (HOME empty, CI set) ended SIGNOFF FAIL, exit 2. Its `make test`
+took 73 minutes of wall time, over the 60 minute ceiling. 15 of 23
+specification items passed. The pattern deck at slow_cold stopped at 747 ns
+with "timestep too small" at the clock-entry OR gate, so function and
+pattern_false_flags have no value there. Those two rows were then added to
+the pending list with that reason, and CI was not run again after that
+change. Every other failing row was already on the pending list.
