@@ -194,16 +194,18 @@ the sequencer's power, belongs to the next stage of the work.
      - Whole-macro decks give no figure in CI.
      - Function decks set reltol 1e-3 in their own text. The sensor pair and
        flag latch shed devices from 140 to 49 a column (design notes 4.11).
-     - CI wall time in the README. Open: over the 60 minute ceiling, and the
-       power deck with the kit-cell sequencer needs more than its budget.
+     - CI wall time in the README. Open: 73 minutes, over the 60 minute
+       ceiling, and the power deck with the kit-cell sequencer needs more than
+       its budget.
    * - R2
      - Strike runs void at slow_cold and fast_hot, and a flag still set
        from the previous strike.
      - Bench counts a flag high before a strike as a miss and prints the
        SETN and SETP release. Circuit: settle logic removed, whole-unit
        loads on SETN and SETP.
-     - strike bench. Bench part passes. Open: at slow_cold and sf_cold the
-       release after 15 to 200 fC takes 24 to 35 ns (design notes 4.16).
+     - strike bench. Bench part passes. Circuit: no miss at slow_cold with
+       whole-unit loads. Open: four flips at sf_cold find the flag still set
+       (design notes 4.16).
    * - R3
      - 7 fC flips flagged after 6.7 ns at fs_hot.
      - Short wide inverter input devices, so X need not swing far.
@@ -213,15 +215,16 @@ the sequencer's power, belongs to the next stage of the work.
      - Ground-side sensor trips at rest at fast_hot.
      - Copies held at the input's drain voltage by a cascode on the mirror
        gate (design notes 4.12). Mirror area unchanged.
-     - trip bench, fast_hot. Eight samples read 209 to 400%. Open: the
-       200-sample run is the CI run, and sigma has not been brought to
-       34 nA by area.
+     - trip bench, fast_hot. Open: in CI 29 of 200 samples read under
+       10%, 22 of them 0 because the supply-side sensor trips at rest
+       (supply-side sigma 38 nA). Mirror area not raised yet.
    * - R5
      - Trip bench reads a dead sensor as a pass.
      - DC sweep per sensor from a pinned hold, SETN and SETP apart, failing
        figure when a sensor never trips, leakage from the column's own cells
        (design notes 4.7).
-     - trip bench. Passes on eight samples.
+     - trip bench. The bench passes its own checks on 200 samples (no void
+       run).
    * - R6
      - Stability bench without an operating point at slow_cold.
      - Settle logic removed, so the operating point is found unpinned.
@@ -248,7 +251,9 @@ the sequencer's power, belongs to the next stage of the work.
    * - R11
      - 100 ps step turns verdicts near the trip point.
      - Strike bench step of at most 10 ps after each strike.
-     - strike bench. See the README for the run.
+     - Open: the 10 ps bench with the whole case list exists on a work
+       branch and is over its CPU budget (about 33 minutes at typical), so
+       the landed bench still steps 100 ps.
    * - R12
      - Strikes in the first 10 ns after the bypass opens are flagged late or
        not at all.
