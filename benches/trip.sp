@@ -37,11 +37,11 @@ XBCLR  clr  clr0  vbench 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * The sensors are static current comparators, so each trip point comes
 * from a DC sweep of the current injected into its own rail, one sensor a
-* sweep. A plain operating point cannot be used: the cells and the settle
-* logic have metastable DC solutions, and the solver lands on a half-tripped
-* sensor with every cell at mid-rail. Each sweep therefore starts with the
-* sensor outputs, the rails and the cells pinned at hold by bench
-* conductances, releases them in half-decade steps and then injects.
+* sweep. A plain operating point cannot be used: the cells and the trip
+* inverters have metastable DC solutions, and the solver lands on a
+* half-tripped sensor with every cell at mid-rail. Each sweep therefore
+* starts with the sensor outputs, the rails and the cells pinned at hold by
+* bench conductances, releases them in half-decade steps and then injects.
 * A point that fails to converge restarts from a fresh operating point, so
 * the cell data are checked at every point used. The direct solve of the
 * first point never converges here and is skipped.
@@ -109,10 +109,9 @@ BPC15 xcol.vddv xcol.xc15.q I={gpin}*v(pic)*(v(xcol.vddv) - v(xcol.xc15.q))
 * Run and figures
 * ----------------------------------------------------------------------------
 * trip level
-* In DC the settle logic holds a tripped output near its own switching
-* point, close to mid-supply. An output therefore counts as tripped once it
-* has moved 40% of the supply from its rest rail, where the comparator still
-* swings steeply.
+* An output counts as tripped once it has moved 40% of the supply from its
+* rest rail, where the comparator still swings steeply. On the first-cut
+* sensors a tripped output rested near mid-supply in DC.
 *
 * leakage
 * The column's own cells at zero injection, summed from the source currents

@@ -31,8 +31,9 @@ XMBL   GF     VBN    VSS    VSS    sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.145p as=0.
 * four copies of MP1, side by side in one device
 XMP2   D2     GM     VDD    VDD    sg13_lv_pmos w=4u l=0.5u ng=4 ad=0.58p as=0.87p pd=4.58u ps=6.87u
 
-* cascode from VBP keeps the copies' drain within a few hundred mV of
-* MP1's and their drain capacitance off X
+* cascode from VBP keeps the copies' drain capacitance off X
+* Their drain voltage is set by VBP, not by MP1's drain, so the mirror
+* ratio is not matched to MP1's drain voltage.
 XMPK   X      VBP    D2     VDD    sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * sink, one and a half units: trips at 1.5 times the bleed in MP1

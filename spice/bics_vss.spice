@@ -30,10 +30,10 @@ XMBL   GF     VBP    VDD    VDD    sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.145p as=0.
 * four copies of MN1, side by side in one device
 XMN2   D2     GM     VSS    VSS    sg13_lv_nmos w=4u l=0.5u ng=4 ad=0.58p as=0.87p pd=4.58u ps=6.87u
 
-* cascode on GF holds D2 a few tens of mV below the rail, where MN1's
-* drain sits, and follows the rail up during a strike. A bias-gated
-* cascode starves the copies at slow_cold, where VBN is barely above the
-* threshold.
+* cascode on the mirror gate holds D2 a few tens of mV below the rail,
+* where MN1's drain sits, and follows the rail up during a strike. A
+* bias-gated cascode starves the copies at slow_cold, where VBN is barely
+* above the threshold.
 XMNK   X      GM     D2     VSS    sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=1.74p pd=9.16u ps=13.74u
 
 * source, one and a half units: trips at 1.5 times the bleed in MN1
