@@ -24,20 +24,33 @@ XBD    d      ds     vdd 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Timing and wordlines
 * ----------------------------------------------------------------------------
-* Kit AND gates stand in for the two selected rows of the decoder to keep
-* the run short.
+* Two of the decoder's own wordline drivers; kit buffers stand in for the
+* predecode lines to keep the run short.
 XTIMING clk ce we pchb wlen sae wep vdd 0 timing
-XWLA   wla    wlen sela vdd 0 sg13g2_and2_2
-XWLB   wlb    wlen selb vdd 0 sg13g2_and2_2
+XBPH   ph     ces    vdd 0 sg13g2_buf_1
+XWLA   wlen   sela   ph   wla  vdd 0 wldriver
+XWLB   wlen   selb   ph   wlb  vdd 0 wldriver
 
 * ----------------------------------------------------------------------------
 * Column slice
 * ----------------------------------------------------------------------------
-XCA    bl blb wla vdd 0 vdd 0 bitcell
-XCB    bl blb wlb vdd 0 vdd 0 bitcell
+XCA    bl blb wla vddv vssv vdd 0 bitcell
+XCB    bl blb wlb vddv vssv vdd 0 bitcell
 XPRE   pchb bl blb vdd       precharge
 XWRITE wep d bl blb vdd 0    wdriver
 XSENSE bl blb sae q vdd 0    senseamp
+* rails through both sensors, bypass closed as in every access
+XSVDD  vddv byp bypb setn vbn vbp vdd 0 bics_vdd
+XSVSS  vssv byp bypb setp vbn vbp vdd 0 bics_vss
+XREF   lo   vbn vbp vdd 0 reference
+XBBYP  byp  ces  vdd 0 sg13g2_buf_4
+XBBYPB bypb lo   vdd 0 sg13g2_buf_4
+VLO    lo   0    0
+* est. wire: bias nets across the macro and rail straps
+CVBN   vbn  0 1p
+CVBP   vbp  0 1p
+CVDDV  vddv 0 14f
+CVSSV  vssv 0 8f
 * drain junctions and leakage of the other 14 cells
 XMLBL  bl   0 0 0 sg13_lv_nmos w=3.36u l=0.13u ng=1 ad=0.974p as=0.974p pd=7.30u ps=7.30u
 XMLBLB blb  0 0 0 sg13_lv_nmos w=3.36u l=0.13u ng=1 ad=0.974p as=0.974p pd=7.30u ps=7.30u
