@@ -368,3 +368,148 @@ delay 2.33 ns at slow_cold (`signoff sim`, strike). The rest at sf_cold is
 still open. A large strike on a node storing 0 also pumps VDDV 0.3 to 0.4 V
 above VDD, where the threshold clamp leaves it for tens of ns, and the extra
 cell current holds the ground-side sensor tripped.
+
+4.17 Spread of the supply-side trip point
+-----------------------------------------
+The supply-side sensor trips when the four copies of MP1 carry more than MN3.
+At hold MP1 carries the bleed and the column leakage, 0.76 uA at fast_hot, of
+which 40 nA is leakage. Without mismatch the trip point was 55 nA over the
+leakage, only 7% of the hold current, so a few percent of current mismatch
+moved it to zero. The trip shift for a gate offset on each device was taken
+from the trip bench's DC sweep at fast_hot without mismatch. Multiplied by
+the kit's threshold sigma for each device's area, it gives the spread below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Shift (nA/mV)
+     - Vt sigma (mV)
+     - Trip sigma (nA)
+   * - MP1, w 1 l 0.5
+     - 10.2
+     - 3.1
+     - 32
+   * - MP2, w 4 l 0.5
+     - 11.3
+     - 1.6
+     - 18
+   * - MN3, w 0.75 l 2
+     - 5.4
+     - 3.2
+     - 17
+   * - MBL, w 0.5 l 8
+     - 4.3
+     - 2.0
+     - 8
+
+The sum in quadrature is 41 nA, against 38 nA over the 200 samples of the
+clean-clone run. The bleed is near a third of a bias unit rather than a
+quarter, because the l = 8 um device has a lower threshold than the unit.
+The copies sat 310 mV below VDD at fast_hot against MP1's 152 mV, for a ratio
+of 4.25. At slow_cold the minimum cascode left them 61 mV below VDD, in
+triode, for a ratio of 3.6 at hold. Without mismatch the trip point was 26 nA
+over a 0.52 uA hold current at typical and 6 nA at sf_cold, so those corners
+have less margin against mismatch than fast_hot (trip bench DC sweep at each
+corner, run folder helperT_scratch).
+
+4.18 Larger mirror and sink, set aside
+--------------------------------------
+The mirror and the sink were enlarged so that the spread falls and the trip
+point sits about 20% over the hold current at every corner. The cascode was
+widened so that the copies stay in saturation at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - Tried
+   * - MP1
+     - w 1 l 0.5
+     - w 1.8 l 1
+   * - MP2
+     - w 4 l 0.5, 4 fingers
+     - w 7.2 l 1, 4 fingers
+   * - MPK
+     - w 0.5 l 0.13
+     - w 2 l 0.5
+   * - MN3
+     - w 0.75 l 2
+     - w 1.5 l 4
+
+Without mismatch the copy ratio was 4.18 to 4.24 at the five corners, with
+the copies 130 to 310 mV below VDD, and the trip point was 114 nA over the
+leakage at fast_hot and 127 to 149 nA at the other corners. The hold drop was
+82 to 148 mV and the phase margin 84.0 to 86.3 degrees (stability, five
+corners). Over 40 samples at fast_hot trip_margin was 106.6 to 375.8%, with the
+supply-side trip point at 105 nA mean and 22 nA sigma (run folder
+helperT_trip_v3_40). Over 200 samples the supply-side trip point was 50 to
+178 nA over the leakage, 112 nA mean and 25 nA sigma, and its margin at least
+106.6%. The row printed no figure, because in sample 128 the ground-side
+sweep stopped with the cell data lost before the trip, a sensor this change
+did not touch (run folder helperT_trip_v3_200). The 32 sensors draw 87.0 uW at typical.
+
+The strike bench then failed. At typical two flips were missed and the
+supply-side flags rose 3.2 to 3.9 ns after the strike, against 0.8 to 1.2 ns
+before, and SETN released 22 to 31 ns after each strike, past the clear. At
+slow_cold ten flips were missed. At fast_hot the supply-side flags rose 2.3 to
+3.0 ns after the strike, against 0.66 to 0.88 ns before, and the 300 fC flips
+set the flag after 5.09 ns, so two were missed (strike, run folders
+helperT_strike_v3_typical, helperT_strike_v3_slow_cold and
+helperT_strike_v3_fast_hot). Two causes add up. The mirror gates put
+3.6 times the gate area on GF, so GF followed 29% of the rail dip instead of
+51%, and X took about 2 ns to reach the trip inverter's threshold instead of
+0.5 ns. The higher trip point also
+needs more copy current before X rises. The change stays on the branch
+trip-mirror-area and is not in the macro.
+
+4.19 Strike delay against trip margin
+-------------------------------------
+Single changes were run on the strike bench at typical with mode 0 strikes
+only (supply-side flips of a node storing 1), to split the delay between the
+causes of 4.18 (run folder helperT_scratch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the sensor in the macro
+     - Flag delay (ns)
+     - SETN release (ns)
+     - Missed
+   * - none
+     - 0.84 to 1.17
+     - 19.6 to 21.8
+     - 0
+   * - cascode w 2 l 0.5 only
+     - 0.96 to 1.26
+     - 24.8 to 27.2
+     - 3
+   * - sink w 1.5 l 4 only
+     - 1.14 to 1.76
+     - 14.8 to 17.0
+     - 0
+   * - mirror of 4.18 only
+     - 1.55
+     - 29.0 to 34.0
+     - 6
+   * - all of 4.18, 5 x 5 um cap from VDDV to GF
+     - 2.15 to 2.96
+     - 21.3 to 27.1
+     - 1
+   * - all of 4.18, 12 x 12 um cap from VDDV to GF
+     - 1.70 to 2.41
+     - 20.1 to 24.6
+     - 0
+   * - two copies, bleed 1.5 times, sink w 1.1 l 4
+     - 2.07 to 3.28
+     - 18.7 to 23.4
+     - 0
+
+A higher trip point speeds the release and slows the flag, and the mirror
+area slows both. A coupling capacitor from VDDV to GF recovers part of the
+delay, but it also loads the rail, so the gain stops near 12 x 12 um. With a
+copy ratio of 4 the margin over 200 samples needs the trip point about 20%
+over the hold current at every corner and at least four times the first
+mirror area, and no change above keeps the typical supply-side flag within
+the 1.53 ns worst delay of the macro's strike run. This is still open.
