@@ -24,6 +24,9 @@ CELLS_RAMP_NS = 20.0
 RAMP_STEP_NS = 0.1
 STRIKE_STEP_PS = 10
 STRIKE_SPAN_PS = 2000
+SENSE_GRID_PS = 20
+SENSE_FROM_NS = 0.5
+SENSE_TO_NS = 2.5
 WAKE_CYCLES = 12
 
 # ----------------------------------------------------------------------------
@@ -315,6 +318,30 @@ def strike_source(cycles):
     return lines
 
 
+def sense_grid(cycles):
+    """Breakpoints every SENSE_GRID_PS while the sense amplifiers resolve."""
+    points = []
+    for index, cycle in enumerate(cycles):
+        if not cycle.read:
+            continue
+        start_ps = round((rise_ns(index) + SENSE_FROM_NS) * 1e3)
+        stop_ps = round((rise_ns(index) + SENSE_TO_NS) * 1e3)
+        for count, time_ps in enumerate(range(start_ps, stop_ps + 1, SENSE_GRID_PS)):
+            points.append(f"{time_ps}p {count % 2}m")
+    if not points:
+        return []
+    lines = ["* ----------------------------------------------------------------------------",
+             "* Solver grid",
+             "* ----------------------------------------------------------------------------",
+             "* At reltol 1e-3 the step control crosses the sense amplifiers' regeneration",
+             "* in one step of up to 80 ps, and the Newton solve after it can diverge and",
+             "* never recover ('timestep too small'). This unconnected source puts a",
+             "* breakpoint every 20 ps from 0.5 to 2.5 ns after each read edge."]
+    lines += wrap(points, "VGRID grid 0 PWL(")
+    lines[-1] += " )"
+    return lines
+
+
 def measures(cycles, name):
     """Measures and the figures that the bench prints."""
     meas, errors, false_flags, figures = [], [], [], []
@@ -365,6 +392,7 @@ def deck(name, title, cycles, sequencer, options=(), ramp_ns=RAMP_NS):
              ""]
     lines += netlist(waves, sequencer, list(options), ramp_ns)
     lines += [""] + strike_source(cycles)
+    lines += [""] + sense_grid(cycles)
     lines += ["", ".control", "set num_threads=1",
               "* XSPICE cuts trtol to 1 when A devices are present; keep the analog default",
               "set xtrtol=7"]

@@ -149,11 +149,28 @@ source has not been traced yet.
 2.8 Pattern deck stopped at slow_cold after the sensor rebuild
 -------------------------------------------------------------
 In the clean-clone CI run on the rebuilt sensors the pattern deck at
-slow_cold stopped at 747 ns with "timestep too small" at the internal node of
-the clock-entry OR gate (a kit sg13g2_or2_2), the node where the power deck
-also stopped at reltol 1e-3. The first-cut deck ran through at slow_cold, and
-the other four corners ran through on the rebuilt sensors. The cause is not
-traced, so function and pattern_false_flags have no value at slow_cold.
+slow_cold stopped at 747 ns with "timestep too small" (step 1.25e-21 s) at
+the internal node of the clock-entry OR gate (a kit sg13g2_or2_2), the node
+where the power deck also stopped at reltol 1e-3. A rerun of that deck with
+every node saved from 738 ns showed nothing unusual at the gate. The stop
+falls in a read, 1.7 ns after the clock edge, while all 16 sense amplifiers
+regenerate and WLEN falls. The last accepted step took the amplifier nodes
+from 0.98 V to 0.24 V in 76 ps, and every retry of the next step failed
+down to 1e-21 s. At reltol 1e-3 the step control lets the regeneration pass
+in one or two steps, the Newton solve after it diverges, and it does not
+recover. The named node is only the first node that fails the convergence
+test, and the OR gate's node stands early in the matrix.
+
+The same deck with a breakpoint every 10 ps from 746.0 to 748.5 ns ran
+through at slow_cold with errors 0 and false flags 0, and a rerun without
+KLU was far too slow to judge. make_decks.py therefore gives every
+whole-macro deck an unconnected PWL source with a breakpoint every 20 ps
+from 0.5 to 2.5 ns after each read edge. With it the pattern deck ran
+through at slow_cold (35 minutes) and typical (32 minutes) with errors 0 and
+false flags 0 (signoff sim at commit "Solver grid over each read").
+reltol stays at 1e-3, so the cost is about 2,400 extra time points a
+pattern run. The power deck's stops with the kit-cell sequencer fall at
+clock edges and in the supply ramp, and the grid does not cover them.
 
 3 Sequencer
 ===========
