@@ -1,0 +1,443 @@
+# ============================================================================
+# column.py     drawn column of sram16x16 from kit PCells
+# ============================================================================
+import os
+import sys
+
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+KLAYOUT_PYTHON = os.path.join(PDK, "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[0:0] = [KLAYOUT_PYTHON,
+                 os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+# ----------------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------------
+LAYER = {
+    "Activ":     (1, 0),
+    "GatPoly":   (5, 0),
+    "Cont":      (6, 0),
+    "Metal1":    (8, 0),
+    "Metal2":    (10, 0),
+    "Via1":      (19, 0),
+    "Via2":      (29, 0),
+    "Metal3":    (30, 0),
+    "NWell":     (31, 0),
+    "Via3":      (49, 0),
+    "Metal4":    (50, 0),
+    "Via4":      (66, 0),
+    "Metal5":    (67, 0),
+    "TopVia1":   (125, 0),
+    "TopMetal1": (126, 0),
+}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
+PIN  = {"Metal1": (8, 2),  "Metal2": (10, 2),  "Metal3": (30, 2),  "Metal4": (50, 2)}
+
+WIRE      = 0.20     # Metal2 to Metal4 width
+VIA       = 0.19
+PAD1      = 0.31     # Metal1 landing around a contact or Via1
+TRACK     = 0.50     # track and vertical line pitch
+DEVICE_GAP = 0.70    # active to active between instances
+STUB_DROP = 0.25     # Metal1 from the active edge to the Via1 pad
+GATE_GAP  = 0.22     # gate strap from the active edge
+WELL_GAP  = 1.90     # between wells on different nets
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+# ----------------------------------------------------------------------------
+# Shapes
+# ----------------------------------------------------------------------------
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYER[layer])
+        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.cell.shapes(index).insert(box)
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def hwire(self, layer, x1, x2, y, width=WIRE, end=0.05):
+        self.box(layer, min(x1, x2) - end, y - width / 2, max(x1, x2) + end, y + width / 2)
+
+    def vwire(self, layer, x, y1, y2, width=WIRE, end=0.05):
+        self.box(layer, x - width / 2, min(y1, y2) - end, x + width / 2, max(y1, y2) + end)
+
+    def via(self, lower, x, y):
+        # Via1 to Via3 with square landings that meet both enclosure rules
+        name = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4"}[lower]
+        self.square(name, x, y, VIA)
+        for metal in (lower, lower + 1):
+            layer = "Metal%d" % metal
+            self.square(layer, x, y, PAD1 if metal == 1 else 0.29)
+
+    def label(self, metal, text, x, y, size=0.2):
+        index = self.layout.layer(*TEXT[metal])
+        self.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+        pin = self.layout.layer(*PIN[metal])
+        self.cell.shapes(pin).insert(db.DBox(snap(x - size / 2), snap(y - size / 2),
+                                             snap(x + size / 2), snap(y + size / 2)))
+
+    def place(self, child, x, y):
+        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+# ----------------------------------------------------------------------------
+# Kit devices
+# ----------------------------------------------------------------------------
+PCELLS = {}
+
+
+def pcell(layout, name, params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in PCELLS:
+        PCELLS[key] = layout.create_cell(name, "SG13_dev", params)
+    return PCELLS[key]
+
+
+def boxes(layout, cell, layer):
+    index = layout.layer(*LAYER[layer])
+    return [shape.dbox for shape in cell.each_shape(index) if shape.is_box()]
+
+
+def um(value):
+    return "%gu" % value
+
+
+class Part:
+    def _extent(self, layout):
+        active = db.DBox()
+        for b in boxes(layout, self.cell, "Activ"):
+            active += b
+        well = db.DBox()
+        for b in boxes(layout, self.cell, "NWell"):
+            well += b
+        self.active = active
+        self.well_box = well
+        self.width = active.width()
+        self.height = active.height()
+
+
+class Device(Part):
+    """One kit transistor, its diffusion columns and gate fingers read from the PCell."""
+
+    def __init__(self, layout, name, kind, drain, gate, source, w, l, ng, well=None):
+        self.name = name
+        self.kind = kind
+        self.nets = (drain, gate, source)
+        self.well = well or ("VDD" if kind == "p" else "VSS")
+        model = {"n": "nmos", "p": "pmos"}[kind]
+        self.cell = pcell(layout, model, {"w": um(w), "l": um(l), "ng": ng})
+        self._extent(layout)
+        metal = sorted({(b.left, b.right) for b in boxes(layout, self.cell, "Metal1")})
+        self.columns = [(left + right) / 2 - self.active.left for left, right in metal]
+        poly = sorted({(b.left, b.right) for b in boxes(layout, self.cell, "GatPoly")})
+        self.fingers = [(a - self.active.left, b - self.active.left) for a, b in poly]
+        self.reach = 0.05
+
+    def terminals(self):
+        # columns alternate source and drain, source first
+        return [(x, self.nets[2] if k % 2 == 0 else self.nets[0]) for k, x in enumerate(self.columns)]
+
+
+class Tap(Part):
+    def __init__(self, layout, kind, net):
+        self.name = "tap"
+        self.kind = kind
+        self.nets = (net,)
+        self.well = net if kind == "p" else "VSS"
+        model = {"n": "ptap1", "p": "ntap1"}[kind]
+        size = 1.0 if kind == "p" else 0.78
+        self.cell = pcell(layout, model, {"w": um(size), "l": um(size)})
+        self._extent(layout)
+        metal = max(boxes(layout, self.cell, "Metal1"), key=lambda b: b.area())
+        self.columns = [(metal.left + metal.right) / 2 - self.active.left]
+        self.fingers = []
+        self.reach = self.height / 2
+
+    def terminals(self):
+        return [(self.columns[0], self.nets[0])]
+
+
+class Cap:
+    """A cap_cmim, top plate first as in the schematic."""
+
+    def __init__(self, layout, name, top, bottom, w, l):
+        self.name = name
+        self.nets = (top, bottom)
+        self.cell = pcell(layout, "cmim", {"w": um(w), "l": um(l)})
+        self.w = w
+        self.l = l
+
+
+# ----------------------------------------------------------------------------
+# Block drawing
+# ----------------------------------------------------------------------------
+# A block is one row of nMOS and one row of pMOS. Every diffusion column and
+# gate leaves its row on a vertical Metal2 stub and lands on a Metal3 track
+# of its net in one of four channels: below the nMOS row, above it for nMOS
+# gates, below the pMOS row for pMOS gates and above the pMOS row. A net that
+# lands in more than one channel is joined by a vertical Metal4 line, either
+# the column's own (given in rails) or one to the right of the devices.
+class Block:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.canvas = Canvas(layout, self.cell)
+        self.nrow = []
+        self.prow = []
+        self.caps = []
+
+    def add(self, kind, name, drain, gate, source, w, l, ng=1, well=None):
+        device = Device(self.layout, name, kind, drain, gate, source, w, l, ng, well)
+        (self.nrow if kind == "n" else self.prow).append(device)
+
+    def tap(self, kind, net):
+        (self.nrow if kind == "n" else self.prow).append(Tap(self.layout, kind, net))
+
+    def cap(self, name, top, bottom, w, l):
+        self.caps.append(Cap(self.layout, name, top, bottom, w, l))
+
+    # ------------------------------------------------------------------------
+    def draw(self, rails, left=0.0):
+        """rails maps a column net to the x of its Metal4 line; returns the track of every net."""
+        c = self.canvas
+        pins = {"bottom": [], "ngate": [], "pgate": [], "top": []}
+
+        # nMOS row, active bottom on y = 0
+        x = left
+        for device in self.nrow:
+            c.place(device.cell, x - device.active.left, -device.active.bottom)
+            device.x = x
+            for column, net in device.terminals():
+                cx = x + column
+                c.box("Metal1", cx - 0.08, -STUB_DROP, cx + 0.08, device.reach)
+                pins["bottom"].append((cx, -STUB_DROP - PAD1 / 2, net))
+            if device.fingers:
+                pins["ngate"].append(self._gate(device, x, 0, device.height, up=True))
+            x += device.width + DEVICE_GAP
+        nright = x
+        ntop = max(device.height for device in self.nrow) if self.nrow else 0
+
+        # pMOS row, placed after the channels are sized
+        self.pmos_x = []
+        x = left
+        wells = []
+        for device in self.prow:
+            if wells and wells[-1][0] != device.well:
+                x += WELL_GAP
+            if not wells or wells[-1][0] != device.well:
+                wells.append([device.well, x, x])
+            device.x = x
+            x += device.width + DEVICE_GAP
+            wells[-1][2] = x - DEVICE_GAP
+        pright = x
+
+        # nets per channel and the lines that join channels
+        gate_nets_n = [p[2] for p in pins["ngate"]]
+        gate_nets_p = [device.nets[1] for device in self.prow if device.fingers]
+        top_nets = []
+        for device in self.prow:
+            top_nets += [net for _, net in device.terminals()]
+        top_nets += [net for cap in self.caps for net in cap.nets]
+        bottom_nets = [p[2] for p in pins["bottom"]]
+        channels = {"bottom": self._order(bottom_nets), "ngate": self._order(gate_nets_n),
+                    "pgate": self._order(gate_nets_p), "top": self._order(top_nets)}
+        count = {}
+        for nets in channels.values():
+            for net in nets:
+                count[net] = count.get(net, 0) + 1
+        local = [net for net in sorted(count) if count[net] > 1 and net not in rails]
+        right = max(nright, pright, left + 1.0) + 0.5
+        lines = dict(rails)
+        for k, net in enumerate(local):
+            lines[net] = right + k * TRACK
+
+        # channel heights
+        pad_bottom = -STUB_DROP - PAD1
+        track_y = {}
+        y = pad_bottom - 0.4
+        for net in channels["bottom"]:
+            track_y[("bottom", net)] = y
+            y -= TRACK
+        self.bottom = y + TRACK - 0.4
+        y = ntop + GATE_GAP + 0.30 + 0.6
+        for net in channels["ngate"]:
+            track_y[("ngate", net)] = y
+            y += TRACK
+        for net in channels["pgate"]:
+            track_y[("pgate", net)] = y
+            y += TRACK
+        pbottom = y + 0.5 + GATE_GAP + 0.30
+        ptop = pbottom + (max(device.height for device in self.prow) if self.prow else 0)
+
+        # pMOS row, active top aligned on ptop
+        for device in self.prow:
+            y0 = ptop - device.height
+            c.place(device.cell, device.x - device.active.left, ptop - device.active.top)
+            for column, net in device.terminals():
+                cx = device.x + column
+                c.box("Metal1", cx - 0.08, ptop - device.reach, cx + 0.08, ptop + STUB_DROP)
+                pins["top"].append((cx, ptop + STUB_DROP + PAD1 / 2, net))
+            if device.fingers:
+                pins["pgate"].append(self._gate(device, device.x, y0, ptop, up=False))
+        for net, x1, x2 in wells:
+            well = db.DBox(x1 - 0.31, pbottom - GATE_GAP - 0.6, x2 + 0.31, ptop + 0.31)
+            for device in self.prow:
+                if device.well == net and x1 <= device.x <= x2 and not device.well_box.empty():
+                    shift = db.DVector(device.x - device.active.left, ptop - device.active.top)
+                    well += device.well_box.moved(shift)
+            c.box("NWell", well.left, well.bottom, well.right, well.top)
+
+        y = ptop + STUB_DROP + PAD1 + 0.4
+        for net in channels["top"]:
+            track_y[("top", net)] = y
+            y += TRACK
+        self.top = y - TRACK + 0.4
+
+        # caps above the top channel, stubs down on Metal4
+        if self.caps:
+            self.top = self._caps(left, track_y, pins)
+
+        # stubs
+        for channel, plist in pins.items():
+            for px, py, net in plist:
+                ty = track_y[(channel, net)]
+                c.via(1, px, py)
+                c.vwire("Metal2", px, py, ty)
+                c.via(2, px, ty)
+
+        # tracks and the lines that join them
+        self.tracks = {}
+        for (channel, net), ty in track_y.items():
+            xs = [px for px, _, n in pins[channel] if n == net] + self._cap_xs(channel, net)
+            if net in lines:
+                xs.append(lines[net])
+                c.via(3, lines[net], ty)
+            c.hwire("Metal3", min(xs), max(xs), ty)
+            self.tracks.setdefault(net, []).append((min(xs), max(xs), ty))
+        for net in local:
+            ys = [ty for (channel, n), ty in track_y.items() if n == net]
+            c.vwire("Metal4", lines[net], min(ys), max(ys))
+        self.right = right + len(local) * TRACK
+        return self.tracks
+
+    @staticmethod
+    def _order(nets):
+        seen = []
+        for net in nets:
+            if net not in seen:
+                seen.append(net)
+        return seen
+
+    def _gate(self, device, x, y0, y9, up):
+        # poly strap across the fingers with one contact over the first
+        c = self.canvas
+        first, last = device.fingers[0], device.fingers[-1]
+        if up:
+            y1 = y9 + GATE_GAP
+        else:
+            y1 = y0 - GATE_GAP - 0.30
+        c.box("GatPoly", x + first[0], y1, x + last[1], y1 + 0.30)
+        lo = y9 if up else y1 + 0.30
+        hi = y1 if up else y0
+        for f in device.fingers:
+            c.box("GatPoly", x + f[0], lo, x + f[1], hi)
+        gx = x + (first[0] + first[1]) / 2
+        gy = y1 + 0.15
+        c.box("GatPoly", gx - 0.15, y1, gx + 0.15, y1 + 0.30)
+        c.square("Cont", gx, gy, 0.16)
+        c.square("Metal1", gx, gy, PAD1)
+        return (gx, gy, device.nets[1])
+
+    def _caps(self, left, track_y, pins):
+        c = self.canvas
+        base = max(track_y[("top", net)] for cap in self.caps for net in cap.nets) + 1.5
+        x = left + 0.6
+        self.cap_stubs = []
+        for cap in self.caps:
+            plate = 1.2 + cap.w
+            c.place(cap.cell, x + 0.6, base + 0.6)
+            top_net, bottom_net = cap.nets
+            # bottom plate drops on Via4 at its left edge
+            bx = x + 0.3
+            by = base + 0.3
+            c.square("Via4", bx, by, VIA)
+            c.square("Metal4", bx, by, 0.29)
+            c.vwire("Metal4", bx, by, track_y[("top", bottom_net)])
+            c.via(3, bx, track_y[("top", bottom_net)])
+            self.cap_stubs.append(("top", bottom_net, bx))
+            # top plate out on TopMetal1 to a Metal5 island beside the plate
+            ix = x + plate + 0.9
+            iy = base + 0.6 + cap.l / 2
+            c.square("Metal5", ix, iy, 1.0)
+            c.square("TopVia1", ix, iy, 0.42)
+            c.box("TopMetal1", x + 0.6 + cap.w / 2, iy - 0.82, ix + 0.82, iy + 0.82)
+            c.square("Via4", ix, iy, VIA)
+            c.square("Metal4", ix, iy, 0.29)
+            c.vwire("Metal4", ix, iy, track_y[("top", top_net)])
+            c.via(3, ix, track_y[("top", top_net)])
+            self.cap_stubs.append(("top", top_net, ix))
+            x = ix + 0.82 + 1.7
+        return base + 1.2 + max(cap.l for cap in self.caps) + 0.5
+
+    def _cap_xs(self, channel, net):
+        return [x for ch, n, x in getattr(self, "cap_stubs", []) if ch == channel and n == net]
+
+
+# ----------------------------------------------------------------------------
+# Bit cell
+# ----------------------------------------------------------------------------
+def bitcell(layout, rails):
+    block = Block(layout, "bitcell")
+    #          kind  name     drain  gate  source  w     l
+    block.add("n", "MPGL", "BL",   "WL", "Q",    0.24, 0.13)
+    block.add("n", "MPDL", "Q",    "QB", "VSSV", 0.36, 0.13)
+    block.add("n", "MPDR", "QB",   "Q",  "VSSV", 0.36, 0.13)
+    block.add("n", "MPGR", "BLB",  "WL", "QB",   0.24, 0.13)
+    block.tap("n", "VSS")
+    block.add("p", "MPUL", "Q",    "QB", "VDDV", 0.15, 0.13)
+    block.add("p", "MPUR", "QB",   "Q",  "VDDV", 0.15, 0.13)
+    block.tap("p", "VDD")
+    block.draw(rails)
+    return block
+
+
+# ----------------------------------------------------------------------------
+# Top level
+# ----------------------------------------------------------------------------
+BITCELL_PORTS = ["BL", "BLB", "WL", "VDDV", "VSSV", "VDD", "VSS"]
+
+
+def standalone_bitcell(out):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    rails = {net: -0.5 - k * TRACK for k, net in enumerate(["BL", "BLB", "VDDV", "VSSV", "VDD", "VSS"])}
+    block = bitcell(layout, rails)
+    c = block.canvas
+    for net, x in rails.items():
+        c.vwire("Metal4", x, block.bottom, block.top, end=0)
+        c.label("Metal4", net, x, (block.bottom + block.top) / 2)
+    x1, x2, y = block.tracks["WL"][0]
+    c.label("Metal3", "WL", x1, y)
+    layout.write(os.path.join(out, "bitcell.gds"))
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    os.makedirs(out, exist_ok=True)
+    standalone_bitcell(out)
+
+
+if __name__ == "__main__":
+    main()
