@@ -157,8 +157,7 @@ class Tap(Part):
         self.nets = (net,)
         self.well = net if kind == "p" else "VSS"
         model = {"n": "ptap1", "p": "ntap1"}[kind]
-        size = 1.0 if kind == "p" else 0.78
-        self.cell = pcell(layout, model, {"w": um(size), "l": um(size)})
+        self.cell = pcell(layout, model, {"w": um(0.78), "l": um(0.78)})
         self._extent(layout)
         metal = max(boxes(layout, self.cell, "Metal1"), key=lambda b: b.area())
         self.columns = [(metal.left + metal.right) / 2 - self.active.left]
@@ -235,7 +234,7 @@ class Block:
         wells = []
         for device in self.prow:
             if wells and wells[-1][0] != device.well:
-                x += WELL_GAP
+                x += WELL_GAP + 2.0
             if not wells or wells[-1][0] != device.well:
                 wells.append([device.well, x, x])
             device.x = x
@@ -291,8 +290,11 @@ class Block:
                 pins["top"].append((cx, ptop + STUB_DROP + PAD1 / 2, net))
             if device.fingers:
                 pins["pgate"].append(self._gate(device, device.x, y0, ptop, up=False))
+        # A tall well grows a generated buried layer 1 um inside its edge,
+        # and a tap's own nBuLay must then sit wholly inside it (NBL.a).
+        margin = 1.3 if ptop - pbottom > 1.5 else 0.31
         for net, x1, x2 in wells:
-            well = db.DBox(x1 - 0.31, pbottom - GATE_GAP - 0.6, x2 + 0.31, ptop + 0.31)
+            well = db.DBox(x1 - margin, pbottom - GATE_GAP - 0.6, x2 + margin, ptop + margin)
             for device in self.prow:
                 if device.well == net and x1 <= device.x <= x2 and not device.well_box.empty():
                     shift = db.DVector(device.x - device.active.left, ptop - device.active.top)
@@ -373,6 +375,7 @@ class Block:
             bx = x + 0.3
             by = base + 0.3
             c.square("Via4", bx, by, VIA)
+            c.square("Metal5", bx, by, 0.29)
             c.square("Metal4", bx, by, 0.29)
             c.vwire("Metal4", bx, by, track_y[("top", bottom_net)])
             c.via(3, bx, track_y[("top", bottom_net)])
@@ -382,7 +385,12 @@ class Block:
             iy = base + 0.6 + cap.l / 2
             c.square("Metal5", ix, iy, 1.0)
             c.square("TopVia1", ix, iy, 0.42)
-            c.box("TopMetal1", x + 0.6 + cap.w / 2, iy - 0.82, ix + 0.82, iy + 0.82)
+            plate_top = db.DBox()
+            for b in boxes(self.layout, cap.cell, "TopMetal1"):
+                plate_top += b
+            plate_top = plate_top.moved(db.DVector(x + 0.6, base + 0.6))
+            c.box("TopMetal1", min(plate_top.left, x + 0.6), min(plate_top.bottom, iy - 0.82),
+                  ix + 0.82, max(plate_top.top, iy + 0.82))
             c.square("Via4", ix, iy, VIA)
             c.square("Metal4", ix, iy, 0.29)
             c.vwire("Metal4", ix, iy, track_y[("top", top_net)])
@@ -396,33 +404,267 @@ class Block:
 
 
 # ----------------------------------------------------------------------------
-# Bit cell
+# Blocks
 # ----------------------------------------------------------------------------
-def bitcell(layout, rails):
-    block = Block(layout, "bitcell")
-    #          kind  name     drain  gate  source  w     l
-    block.add("n", "MPGL", "BL",   "WL", "Q",    0.24, 0.13)
-    block.add("n", "MPDL", "Q",    "QB", "VSSV", 0.36, 0.13)
-    block.add("n", "MPDR", "QB",   "Q",  "VSSV", 0.36, 0.13)
-    block.add("n", "MPGR", "BLB",  "WL", "QB",   0.24, 0.13)
-    block.tap("n", "VSS")
-    block.add("p", "MPUL", "Q",    "QB", "VDDV", 0.15, 0.13)
-    block.add("p", "MPUR", "QB",   "Q",  "VDDV", 0.15, 0.13)
-    block.tap("p", "VDD")
+# Each block keeps its devices in one table: kind, name, drain, gate, source,
+# w and l in um, fingers and, for a pMOS, its well net. A tap row entry has
+# the name "tap" and its net as drain. A dummy has every terminal on its rail,
+# so LVS drops it.
+PORTS_OF = {
+    "bitcell":   "BL BLB WL VDDV VSSV VDD VSS",
+    "precharge": "PCHB BL BLB VDD",
+    "wdriver":   "WEP D BL BLB VDD VSS",
+    "senseamp":  "BL BLB SAE Q VDD VSS",
+    "bics_vdd":  "VDDV BYP BYPB SETN VBN VBP VDD VSS",
+    "bics_vss":  "VSSV BYP BYPB SETP VBN VBP VDD VSS",
+    "flaglatch": "SETN SETP ARM CLR FLAG VDD VSS",
+}
+
+
+def build(layout, name, table, caps=(), rails=None):
+    ports = PORTS_OF[name].split()
+    rails = {net: x for net, x in (rails or {}).items() if net in ports}
+    block = Block(layout, name)
+
+    # taps at both ends of each row, within the latch-up distance
+    for kind in ("n", "p"):
+        taps = [row for row in table if row[0] == kind and row[1] == "tap"]
+        first = [k for k, row in enumerate(table) if row[0] == kind]
+        if taps and first:
+            table = table[:first[0]] + [taps[0]] + table[first[0]:]
+
+    for row in table:
+        kind, device, drain, gate, source, w, l = row[:7]
+        ng = row[7] if len(row) > 7 else 1
+        well = row[8] if len(row) > 8 else None
+        if device == "tap":
+            block.tap(kind, drain)
+        else:
+            block.add(kind, device, drain, gate, source, w, l, ng, well)
+    for cap in caps:
+        block.cap(*cap)
     block.draw(rails)
     return block
 
 
+def bitcell(layout, rails):
+    table = [
+        ("n", "MPGL", "BL",   "WL", "Q",    0.24, 0.13),
+        ("n", "MPDL", "Q",    "QB", "VSSV", 0.36, 0.13),
+        ("n", "MPDR", "QB",   "Q",  "VSSV", 0.36, 0.13),
+        ("n", "MPGR", "BLB",  "WL", "QB",   0.24, 0.13),
+        ("n", "tap",  "VSS",  None, None,   0,    0),
+        ("p", "MPUL", "Q",    "QB", "VDDV", 0.15, 0.13),
+        ("p", "MPUR", "QB",   "Q",  "VDDV", 0.15, 0.13),
+        ("p", "tap",  "VDD",  None, None,   0,    0),
+    ]
+    return build(layout, "bitcell", table, rails=rails)
+
+
+def precharge(layout, rails):
+    table = [
+        ("p", "MPBL",  "BL",  "PCHB", "VDD", 0.6, 0.13),
+        ("p", "MPEQ",  "BL",  "PCHB", "BLB", 0.4, 0.13),
+        ("p", "MPBLB", "BLB", "PCHB", "VDD", 0.6, 0.13),
+        ("p", "tap",   "VDD", None,   None,  0,   0),
+    ]
+    return build(layout, "precharge", table, rails=rails)
+
+
+def wdriver(layout, rails):
+    table = [
+        ("n", "MNINV",   "DB",   "D",   "VSS",  0.15, 0.13),
+        ("n", "MNDBL",   "NBL",  "DB",  "VSS",  1.2,  0.13),
+        ("n", "MNWBL",   "BL",   "WEP", "NBL",  1.2,  0.13),
+        ("n", "MNWBLB",  "BLB",  "WEP", "NBLB", 1.2,  0.13),
+        ("n", "MNDBLB",  "NBLB", "D",   "VSS",  1.2,  0.13),
+        ("n", "tap",     "VSS",  None,  None,   0,    0),
+        ("p", "MPINV",   "DB",   "D",   "VDD",  0.3,  0.13),
+        ("p", "tap",     "VDD",  None,  None,   0,    0),
+    ]
+    return build(layout, "wdriver", table, rails=rails)
+
+
+def senseamp(layout, rails):
+    table = [
+        ("n", "MNXL",   "SN",   "RN",  "XL",   0.6,  0.13),
+        ("n", "MNINL",  "XL",   "BL",  "TAIL", 1.5,  0.2),
+        ("n", "MNTAIL", "TAIL", "SAE", "VSS",  1.0,  0.13),
+        ("n", "MNINR",  "XR",   "BLB", "TAIL", 1.5,  0.2),
+        ("n", "MNXR",   "RN",   "SN",  "XR",   0.6,  0.13),
+        ("n", "MNRNB",  "RNB",  "RN",  "VSS",  0.4,  0.13),
+        ("n", "MNQ",    "Q",    "RNB", "VSS",  0.6,  0.13),
+        ("n", "MNK1",   "QK",   "Q",   "VSS",  0.15, 0.13),
+        ("n", "MNK2",   "Q",    "QK",  "VSS",  0.15, 0.5),
+        ("n", "tap",    "VSS",  None,  None,   0,    0),
+        ("p", "MPRXL",  "XL",   "SAE", "VDD",  0.3,  0.13),
+        ("p", "MPRSL",  "SN",   "SAE", "VDD",  0.4,  0.13),
+        ("p", "MPXL",   "SN",   "RN",  "VDD",  0.6,  0.13),
+        ("p", "MPXR",   "RN",   "SN",  "VDD",  0.6,  0.13),
+        ("p", "MPRSR",  "RN",   "SAE", "VDD",  0.4,  0.13),
+        ("p", "MPRXR",  "XR",   "SAE", "VDD",  0.3,  0.13),
+        ("p", "MPRNB",  "RNB",  "RN",  "VDD",  0.8,  0.13),
+        ("p", "MPQ",    "Q",    "SN",  "VDD",  1.2,  0.13),
+        ("p", "MPK1",   "QK",   "Q",   "VDD",  0.3,  0.13),
+        ("p", "MPK2",   "Q",    "QK",  "VDD",  0.15, 0.5),
+        ("p", "tap",    "VDD",  None,  None,   0,    0),
+    ]
+    return build(layout, "senseamp", table, rails=rails)
+
+
+def bics_vdd(layout, rails):
+    # mirror copies split in halves either side of the input, dummies outside
+    table = [
+        ("n", "MBL",  "G",    "VBN",  "VSS",  0.5,  8.0),
+        ("n", "MN3",  "X",    "VBN",  "VSS",  0.75, 2.0),
+        ("n", "MN4",  "SETN", "X",    "VSS",  0.5,  0.13),
+        ("n", "tap",  "VSS",  None,   None,   0,    0),
+        ("p", "DUM1", "VDD",  "VDD",  "VDD",  1.0,  0.5),
+        ("p", "MP2A", "D2",   "G",    "VDD",  2.0,  0.5, 2),
+        ("p", "MP1",  "VDDV", "G",    "VDD",  1.0,  0.5),
+        ("p", "MP2B", "D2",   "G",    "VDD",  2.0,  0.5, 2),
+        ("p", "DUM2", "VDD",  "VDD",  "VDD",  1.0,  0.5),
+        ("p", "MPK",  "X",    "VBP",  "D2",   0.5,  0.13),
+        ("p", "MP5",  "SETN", "VBP",  "VDD",  0.5,  2.0),
+        ("p", "MPB",  "VDDV", "BYPB", "VDD",  2.0,  0.13),
+        ("p", "MPC",  "VDD",  "VDD",  "VDDV", 0.5,  0.13),
+        ("p", "tap",  "VDD",  None,   None,   0,    0),
+        ("p", "MPR",  "G",    "G",    "VDDV", 16.0, 0.5, 4, "VDDV"),
+        ("p", "tap",  "VDDV", None,   None,   0,    0),
+    ]
+    caps = [
+        # name   top    bottom  w     l
+        ("CSV", "BYP", "VDDV", 2.0,  2.0),
+        ("CSG", "BYP", "G",    1.15, 1.15),
+    ]
+    return build(layout, "bics_vdd", table, caps, rails)
+
+
+def bics_vss(layout, rails):
+    table = [
+        ("n", "DUM1", "VSS",  "VSS",  "VSS",  1.0,  0.5),
+        ("n", "MN2A", "D2",   "G",    "VSS",  2.0,  0.5, 2),
+        ("n", "MN1",  "VSSV", "G",    "VSS",  1.0,  0.5),
+        ("n", "MN2B", "D2",   "G",    "VSS",  2.0,  0.5, 2),
+        ("n", "DUM2", "VSS",  "VSS",  "VSS",  1.0,  0.5),
+        ("n", "MNR",  "G",    "G",    "VSSV", 16.0, 0.5, 4),
+        ("n", "MNK",  "X",    "G",    "D2",   8.0,  0.5, 2),
+        ("n", "MN5",  "SETP", "VBN",  "VSS",  0.5,  2.0),
+        ("n", "MNBY", "VSSV", "BYP",  "VSS",  2.0,  0.13),
+        ("n", "MNC",  "VSS",  "VSS",  "VSSV", 0.5,  0.13),
+        ("n", "tap",  "VSS",  None,   None,   0,    0),
+        ("p", "MBL",  "G",    "VBP",  "VDD",  0.5,  8.0),
+        ("p", "MP3",  "X",    "VBP",  "VDD",  0.75, 2.0),
+        ("p", "MP4",  "SETP", "X",    "VDD",  0.5,  0.13),
+        ("p", "tap",  "VDD",  None,   None,   0,    0),
+    ]
+    caps = [
+        ("CC",  "VSSV", "G",    5.0,  5.0),
+        ("CSV", "BYPB", "VSSV", 2.0,  2.0),
+        ("CSG", "BYPB", "G",    1.15, 1.15),
+    ]
+    return build(layout, "bics_vss", table, caps, rails)
+
+
+def flaglatch(layout, rails):
+    table = [
+        ("n", "MNS0", "SN",  "SETN", "VSS", 0.15, 0.13),
+        ("n", "MNS1", "SB",  "ARM",  "SA",  0.30, 0.13),
+        ("n", "MNS2", "SA",  "SN",   "VSS", 0.30, 0.13),
+        ("n", "MNS3", "SA",  "SETP", "VSS", 0.30, 0.13),
+        ("n", "MNC0", "CD",  "CLR",  "VSS", 0.15, 1.5),
+        ("n", "MNC1", "CPB", "CLR",  "CM",  0.30, 0.13),
+        ("n", "MNC2", "CM",  "CD",   "VSS", 0.30, 0.13),
+        ("n", "MNL0", "Q",   "SB",   "QM",  0.30, 0.13),
+        ("n", "MNL1", "QM",  "N1",   "VSS", 0.30, 0.13),
+        ("n", "MNL2", "N1",  "Q",    "NM",  0.30, 0.13),
+        ("n", "MNL3", "NM",  "CPB",  "VSS", 0.30, 0.13),
+        ("n", "MNO",  "FLAG", "N1",  "VSS", 0.50, 0.13),
+        ("n", "tap",  "VSS", None,   None,  0,    0),
+        ("p", "MPS0", "SN",  "SETN", "VDD", 0.30, 0.13),
+        ("p", "MPS1", "SB",  "ARM",  "VDD", 0.30, 0.13),
+        ("p", "MPS2", "SM",  "SN",   "VDD", 0.60, 0.13),
+        ("p", "MPS3", "SB",  "SETP", "SM",  0.60, 0.13),
+        ("p", "MPC0", "CD",  "CLR",  "VDD", 0.15, 1.5),
+        ("p", "MPC1", "CPB", "CLR",  "VDD", 0.30, 0.13),
+        ("p", "MPC2", "CPB", "CD",   "VDD", 0.30, 0.13),
+        ("p", "MPL0", "Q",   "SB",   "VDD", 0.30, 0.13),
+        ("p", "MPL1", "Q",   "N1",   "VDD", 0.30, 0.13),
+        ("p", "MPL2", "N1",  "Q",    "VDD", 0.30, 0.13),
+        ("p", "MPL3", "N1",  "CPB",  "VDD", 0.30, 0.13),
+        ("p", "MPO",  "FLAG", "N1",  "VDD", 1.00, 0.13),
+        ("p", "tap",  "VDD", None,   None,  0,    0),
+    ]
+    return build(layout, "flaglatch", table, rails=rails)
+
+
 # ----------------------------------------------------------------------------
-# Top level
+# Column
 # ----------------------------------------------------------------------------
-BITCELL_PORTS = ["BL", "BLB", "WL", "VDDV", "VSSV", "VDD", "VSS"]
+RAIL_ORDER = ["BL", "BLB", "VDDV", "VSSV", "VDD", "VSS", "SETN", "SETP", "PCHB",
+              "SAE", "WEP", "D", "Q", "BYP", "BYPB", "ARM", "CLR", "FLAG", "VBN", "VBP"]
+RAILS = {net: -0.6 - k * TRACK for k, net in enumerate(RAIL_ORDER)}
+PORTS = ["PCHB", "SAE", "WEP", "D", "Q", "BYP", "BYPB", "ARM", "CLR", "FLAG",
+         "VBN", "VBP", "VDD", "VSS"]
+PERIPHERY = [flaglatch, bics_vss, bics_vdd, senseamp, wdriver, precharge]
+BLOCK_GAP = 1.0
+
+
+def block_rails(block_nets):
+    return {net: RAILS[net] for net in block_nets if net in RAILS}
+
+
+def column(out):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    PCELLS.clear()
+    top = layout.create_cell("column")
+    canvas = Canvas(layout, top)
+    reach = {}
+
+    def connect(block, y):
+        for net, tracks in block.tracks.items():
+            if net in RAILS:
+                for _, _, ty in tracks:
+                    reach.setdefault(net, []).append(ty + y)
+
+    # periphery, bottom up
+    y = 0.0
+    for draw in PERIPHERY:
+        block = draw(layout, RAILS)
+        offset = y - block.bottom
+        canvas.place(block.cell, 0, offset)
+        connect(block, offset)
+        y = offset + block.top + BLOCK_GAP
+
+    # bit cells at the cell pitch
+    cell = bitcell(layout, RAILS)
+    pitch = cell.top - cell.bottom
+    x1, x2, wl = cell.tracks["WL"][0]
+    for row in range(16):
+        offset = y - cell.bottom + row * pitch
+        canvas.place(cell.cell, 0, offset)
+        connect(cell, offset)
+        canvas.label("Metal3", "WL%d" % row, x1, wl + offset)
+    for net in ("BL", "BLB", "VDDV", "VSSV", "VDD", "VSS"):
+        reach[net].append(y + 16 * pitch)
+
+    # column lines
+    for net, ys in reach.items():
+        low, high = min(ys), max(ys)
+        if high - low < 1.0:
+            high = low + 1.0
+        canvas.vwire("Metal4", RAILS[net], low, high)
+        if net in PORTS:
+            canvas.label("Metal4", net, RAILS[net], (low + high) / 2)
+    layout.write(os.path.join(out, "column.gds"))
 
 
 def standalone_bitcell(out):
     layout = db.Layout()
     layout.dbu = 0.001
-    rails = {net: -0.5 - k * TRACK for k, net in enumerate(["BL", "BLB", "VDDV", "VSSV", "VDD", "VSS"])}
+    PCELLS.clear()
+    rails = {net: RAILS[net] for net in BITCELL_PORTS if net in RAILS}
     block = bitcell(layout, rails)
     c = block.canvas
     for net, x in rails.items():
@@ -433,10 +675,14 @@ def standalone_bitcell(out):
     layout.write(os.path.join(out, "bitcell.gds"))
 
 
+BITCELL_PORTS = ["BL", "BLB", "WL", "VDDV", "VSSV", "VDD", "VSS"]
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(out, exist_ok=True)
     standalone_bitcell(out)
+    column(out)
 
 
 if __name__ == "__main__":
