@@ -45,6 +45,7 @@ GATE_GAP  = 0.22     # gate strap from the active edge
 WELL_GAP  = 1.90     # between wells on different nets
 
 GRID = 0.005
+QUIET = ("VDDV", "VSSV")
 
 
 def snap(value):
@@ -265,10 +266,7 @@ class Block:
         # channel heights
         pad_bottom = -STUB_DROP - PAD1
         track_y = {}
-        y = pad_bottom - 0.4
-        for net in channels["bottom"]:
-            track_y[("bottom", net)] = y
-            y -= TRACK
+        y = self._assign(track_y, "bottom", channels["bottom"], pad_bottom - 0.4, -TRACK)
         self.bottom = y + TRACK - 0.4
         y = ntop + GATE_GAP + 0.30 + 0.6
         for net in channels["ngate"]:
@@ -301,10 +299,7 @@ class Block:
                     well += device.well_box.moved(shift)
             c.box("NWell", well.left, well.bottom, well.right, well.top)
 
-        y = ptop + STUB_DROP + PAD1 + 0.4
-        for net in channels["top"]:
-            track_y[("top", net)] = y
-            y += TRACK
+        y = self._assign(track_y, "top", channels["top"], ptop + STUB_DROP + PAD1 + 0.4, TRACK)
         self.top = y - TRACK + 0.4
 
         # caps above the top channel, stubs down on Metal4
@@ -333,6 +328,18 @@ class Block:
             c.vwire("Metal4", lines[net], min(ys), max(ys))
         self.right = right + len(local) * TRACK
         return self.tracks
+
+    @staticmethod
+    def _assign(track_y, channel, nets, y, step):
+        # virtual rails take the outer track with one track left empty inside
+        # it, to keep their coupling within the rail budget
+        nets = [net for net in nets if net not in QUIET] + [net for net in nets if net in QUIET]
+        for net in nets:
+            if net in QUIET:
+                y += step
+            track_y[(channel, net)] = y
+            y += step
+        return y
 
     @staticmethod
     def _order(nets):
@@ -601,12 +608,22 @@ def flaglatch(layout, rails):
 # ----------------------------------------------------------------------------
 # Column
 # ----------------------------------------------------------------------------
-RAIL_ORDER = ["BL", "BLB", "VDDV", "VSSV", "VDD", "VSS", "SETN", "SETP", "PCHB",
-              "SAE", "WEP", "D", "Q", "BYP", "BYPB", "ARM", "CLR", "FLAG", "VBN", "VBP"]
-RAILS = {net: -0.6 - k * TRACK for k, net in enumerate(RAIL_ORDER)}
+# The virtual rails stand 2 um clear of their neighbours, because at the
+# track pitch the coupling along the column alone fills their 70 fF budget.
+RAIL_ORDER = ["VDDV", None, "VSSV", None, "BL", "BLB", "VDD", "VSS", "SETN", "SETP",
+              "PCHB", "SAE", "WEP", "D", "Q", "BYP", "BYPB", "ARM", "CLR", "FLAG", "VBN", "VBP"]
+RAILS = {}
+x = -0.6
+for net in RAIL_ORDER:
+    if net is None:
+        x -= 2.0
+    else:
+        RAILS[net] = x
+        x -= TRACK
 PORTS = ["PCHB", "SAE", "WEP", "D", "Q", "BYP", "BYPB", "ARM", "CLR", "FLAG",
          "VBN", "VBP", "VDD", "VSS"]
-PERIPHERY = [flaglatch, bics_vss, bics_vdd, senseamp, wdriver, precharge]
+BELOW = [senseamp, wdriver, precharge]
+ABOVE = [bics_vdd, bics_vss, flaglatch]
 BLOCK_GAP = 1.0
 
 
@@ -628,16 +645,17 @@ def column(out):
                 for _, _, ty in tracks:
                     reach.setdefault(net, []).append(ty + y)
 
-    # periphery, bottom up
-    y = 0.0
-    for draw in PERIPHERY:
-        block = draw(layout, RAILS)
-        offset = y - block.bottom
-        canvas.place(block.cell, 0, offset)
-        connect(block, offset)
-        y = offset + block.top + BLOCK_GAP
+    def stack(blocks, y):
+        for draw in blocks:
+            block = draw(layout, RAILS)
+            offset = y - block.bottom
+            canvas.place(block.cell, 0, offset)
+            connect(block, offset)
+            y = offset + block.top + BLOCK_GAP
+        return y
 
-    # bit cells at the cell pitch
+    # bitline periphery, array, then the sensors next to the rails they watch
+    y = stack(BELOW, 0.0)
     cell = bitcell(layout, RAILS)
     pitch = cell.top - cell.bottom
     x1, x2, wl = cell.tracks["WL"][0]
@@ -646,8 +664,7 @@ def column(out):
         canvas.place(cell.cell, 0, offset)
         connect(cell, offset)
         canvas.label("Metal3", "WL%d" % row, x1, wl + offset)
-    for net in ("BL", "BLB", "VDDV", "VSSV", "VDD", "VSS"):
-        reach[net].append(y + 16 * pitch)
+    stack(ABOVE, y + 16 * pitch + BLOCK_GAP)
 
     # column lines
     for net, ys in reach.items():
