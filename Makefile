@@ -1,13 +1,14 @@
 # ============================================================================
 # Makefile     benches, model, logic and sign-off of sram16x16
 # ============================================================================
-CONFIG  ?= signoff/sram16x16.toml
-CORNER  ?= typical
-JOBS    ?= $(shell nproc)
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+CONFIG         ?= signoff/sram16x16.toml
+CORNER         ?= typical
+JOBS           ?= $(shell nproc)
+PYTHON         ?= python3
+SIGNOFF        ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build strike pattern mc wake core model unit signoff test clean
+.PHONY: all build strike pattern mc wake core column-png model unit signoff test clean
 
 all: build
 
@@ -32,10 +33,18 @@ model:
 	@echo "model: the Python model is not built yet (signoff/pending, model_agreement)" >&2
 	@exit 1
 
-# The column is not drawn yet; the target fails rather than pretend.
+# ----------------------------------------------------------------------------
+# Drawn column
+# ----------------------------------------------------------------------------
+# The extraction stops while the schematic and the layout differ, so the
+# rail figures are printed only from a matching column.
 core:
-	@echo "core: the column layout is not drawn yet (signoff/pending, column-layout)" >&2
-	@exit 1
+	$(KLAYOUT_PYTHON) layout/column.py build/gds
+	$(SIGNOFF) extract signoff/column.toml column
+	$(PYTHON) layout/rail_cap.py build/extracted/column.spice
+
+column-png: core
+	$(KLAYOUT_PYTHON) layout/column_png.py build/gds/column.gds doc/figures/column.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

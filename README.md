@@ -108,8 +108,9 @@ make test       # CI's command: build from source, unit tests, signoff run
 ```
 
 `make pattern`, `make wake` and `make mc` run those benches at one corner.
-`make core` and `make model` fail until the column is drawn and the model is
-built.
+`make core` draws the column into build/gds, extracts it and prints the
+wiring capacitance of the two virtual rails (section 6). `make model` fails
+until the model is built.
 
 ## 4 Layout of the repository
 
@@ -133,3 +134,43 @@ with "timestep too small" at the clock-entry OR gate, so function and
 pattern_false_flags have no value there. Those two rows were then added to
 the pending list with that reason, and CI was not run again after that
 change. Every other failing row was already on the pending list.
+
+## 6 Drawn column
+
+The column is drawn by layout/column.py from the kit's PCells, one device at
+a time. Each block is a row of nMOS and a row of pMOS devices. Every
+diffusion column and gate leaves its row on a Metal2 stub and lands on a
+Metal3 track of its net, and the nets that run between blocks are vertical
+Metal4 lines on the left of the column. The sense amplifier, write driver and
+precharge sit below the 16 bit cells, and the two sensors and the flag latch
+above them, next to the rails that they watch. Each sensor's mirror input
+stands between the two halves of its copies, with a dummy at either end. The
+MIM capacitors are drawn over the sensors.
+
+![Drawn column](doc/figures/column.png)
+
+The picture is written by layout/column_png.py from the layout at commit
+"Keep the virtual rails clear of their neighbours and stack the sensors next
+to the array".
+
+The figures below come from `signoff run signoff/column.toml --only
+drc,lvs,pex` and from layout/rail_cap.py at that commit. The rail figures
+count wiring only, and the budget of 70 fF includes the devices on the rail.
+
+| Figure | Value |
+|---|---|
+| Column area | 16,244 um2 |
+| Bit cell area | 243.7 um2 |
+| DRC, bit cell and column | no violation |
+| LVS, bit cell | match, 6 devices and 7 ports |
+| Column wiring | 855.1 fF |
+| VDDV wiring | 51.1 fF |
+| VSSV wiring | 69.4 fF |
+
+The column matches its schematic only after two changes to the netlist,
+which were checked on a copy outside the repository (173 devices and 30
+ports match). The estimated wire loads of spice/column.spice must leave the
+drawn column, because LVS refuses ideal elements. The two 0.8 um
+capacitors XCSG of the sensors must grow to 1.15 um, because the kit's MIM
+has a minimum area of 1.30 um2 and its PCell draws nothing under 1.14 um.
+
