@@ -35,17 +35,16 @@ LAYER = {
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
 PIN  = {"Metal1": (8, 2),  "Metal2": (10, 2),  "Metal3": (30, 2),  "Metal4": (50, 2)}
 
-WIRE      = 0.20     # Metal2 to Metal4 width
-VIA       = 0.19
-PAD1      = 0.31     # Metal1 landing around a contact or Via1
-TRACK     = 0.50     # track and vertical line pitch
+WIRE       = 0.20    # Metal2 to Metal4 width
+VIA        = 0.19
+PAD1       = 0.31    # Metal1 landing around a contact or Via1
+TRACK      = 0.50    # track and vertical line pitch
 DEVICE_GAP = 0.70    # active to active between instances
-STUB_DROP = 0.25     # Metal1 from the active edge to the Via1 pad
-GATE_GAP  = 0.22     # gate strap from the active edge
-WELL_GAP  = 1.90     # between wells on different nets
-
-GRID = 0.005
-QUIET = ("VDDV", "VSSV")
+STUB_DROP  = 0.25    # Metal1 from the active edge to the Via1 pad
+GATE_GAP   = 0.22    # gate strap from the active edge
+WELL_GAP   = 3.90    # 1.8 um between wells on different nets, after the tall-well margins
+GRID       = 0.005
+QUIET      = ("VDDV", "VSSV")
 
 
 def snap(value):
@@ -230,12 +229,11 @@ class Block:
         ntop = max(device.height for device in self.nrow) if self.nrow else 0
 
         # pMOS row, placed after the channels are sized
-        self.pmos_x = []
         x = left
         wells = []
         for device in self.prow:
             if wells and wells[-1][0] != device.well:
-                x += WELL_GAP + 2.0
+                x += WELL_GAP
             if not wells or wells[-1][0] != device.well:
                 wells.append([device.well, x, x])
             device.x = x
