@@ -20,6 +20,7 @@ LAYER = {
     "GatPoly":   (5, 0),
     "Cont":      (6, 0),
     "Metal1":    (8, 0),
+    "pSD":       (14, 0),
     "Metal2":    (10, 0),
     "Via1":      (19, 0),
     "Via2":      (29, 0),
@@ -55,14 +56,18 @@ def snap(value):
 # Shapes
 # ----------------------------------------------------------------------------
 class Canvas:
-    def __init__(self, layout, cell):
+    def __init__(self, layout, cell, trans=None):
         self.layout = layout
         self.cell = cell
+        self.trans = trans or db.DCplxTrans()
+
+    def turned(self, trans):
+        return Canvas(self.layout, self.cell, trans)
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*LAYER[layer])
         box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        self.cell.shapes(index).insert(box)
+        self.cell.shapes(index).insert(box.transformed(self.trans))
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -88,8 +93,9 @@ class Canvas:
         self.cell.shapes(pin).insert(db.DBox(snap(x - size / 2), snap(y - size / 2),
                                              snap(x + size / 2), snap(y + size / 2)))
 
-    def place(self, child, x, y):
-        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+    def place(self, child, x, y, angle=0, mirror=False):
+        local = db.DCplxTrans(1, angle, mirror, db.DVector(snap(x), snap(y)))
+        self.cell.insert(db.DCellInstArray(child.cell_index(), self.trans * local))
 
 
 # ----------------------------------------------------------------------------
@@ -452,20 +458,6 @@ def build(layout, name, table, caps=(), rails=None):
     return block
 
 
-def bitcell(layout, rails):
-    table = [
-        ("n", "MPGL", "BL",   "WL", "Q",    0.24, 0.13),
-        ("n", "MPDL", "Q",    "QB", "VSSV", 0.36, 0.13),
-        ("n", "MPDR", "QB",   "Q",  "VSSV", 0.36, 0.13),
-        ("n", "MPGR", "BLB",  "WL", "QB",   0.24, 0.13),
-        ("n", "tap",  "VSS",  None, None,   0,    0),
-        ("p", "MPUL", "Q",    "QB", "VDDV", 0.15, 0.13),
-        ("p", "MPUR", "QB",   "Q",  "VDDV", 0.15, 0.13),
-        ("p", "tap",  "VDD",  None, None,   0,    0),
-    ]
-    return build(layout, "bitcell", table, rails=rails)
-
-
 def precharge(layout, rails):
     table = [
         ("p", "MPBL",  "BL",  "PCHB", "VDD", 0.6, 0.13),
@@ -603,11 +595,133 @@ def flaglatch(layout, rails):
     return build(layout, "flaglatch", table, rails=rails)
 
 
+
+# ----------------------------------------------------------------------------
+# Bit cell
+# ----------------------------------------------------------------------------
+# A thin 6T cell, point-symmetric about its centre: the right half is the left
+# half turned by 180 degrees. Rows abut in y with every other row mirrored, so
+# the contacts, taps and bars on the top and bottom edges are shared by two
+# rows. All shapes are in the cell's own um, y = 0 on its bottom edge.
+PITCH    = 1.08
+WIDTH    = 5.12
+X_N      = 1.00      # nMOS strip, access over pull-down
+X_P      = 1.95      # pMOS strip
+X_VSSV   = 1.45      # left VSSV line
+X_WL     = 0.495     # word line poly contact
+X_TAP    = 0.34      # substrate tap, left half only
+TURN     = db.DCplxTrans(1, 180, False, db.DVector(WIDTH, PITCH))
+
+# vertical lines of the array: net, metal and x of each line
+LINES = [
+    ("VSS",  "Metal4", X_TAP),
+    ("BL",   "Metal2", X_N),
+    ("VSSV", "Metal2", X_VSSV),
+    ("VDDV", "Metal2", X_P),
+    ("VDD",  "Metal2", WIDTH / 2),
+    ("VDDV", "Metal2", WIDTH - X_P),
+    ("VSSV", "Metal2", WIDTH - X_VSSV),
+    ("BLB",  "Metal2", WIDTH - X_N),
+]
+
+
+def contact(c, x, y, metal=(0.26, 0.16)):
+    c.square("Cont", x, y, 0.16)
+    c.box("Metal1", x - metal[0] / 2, y - metal[1] / 2, x + metal[0] / 2, y + metal[1] / 2)
+
+
+def bitcell_half(layout, c, tapped):
+    nmos_pd = pcell(layout, "nmos", {"w": um(0.36), "l": um(0.13), "ng": 1})
+    nmos_pg = pcell(layout, "nmos", {"w": um(0.24), "l": um(0.13), "ng": 1})
+    pmos_pu = pcell(layout, "pmos", {"w": um(0.15), "l": um(0.13), "ng": 1})
+
+    # pull-down and access device share the Q contact at y = 0.51
+    c.place(nmos_pd, X_N + 0.18, -0.15, 90)
+    c.place(nmos_pg, X_N + 0.15, 0.36, 90)
+    c.place(pmos_pu, X_P + 0.15, -0.15, 90)
+
+    # word line contact outside the strip
+    c.box("GatPoly", X_WL - 0.15, 0.645, X_WL + 0.15, 0.945)
+    c.box("GatPoly", X_WL, 0.73, X_N - 0.25, 0.86)
+    contact(c, X_WL, 0.795)
+    c.box("Metal1", X_WL - 0.145, 0.63, X_WL + 0.145, 0.96)
+    c.square("Via1", X_WL, 0.795, VIA)
+    c.box("Metal2", X_WL - 0.145, 0.395, X_WL + 0.145, 0.94)
+    c.square("Via2", X_WL, PITCH / 2, VIA)
+
+    # inverter gate, poly across to the QB contact beside the other pull-up
+    c.box("GatPoly", X_N + 0.30, 0.19, X_P - 0.22, 0.35)
+    c.box("GatPoly", X_P + 0.15, 0.22, 2.95, 0.35)
+    c.box("GatPoly", 2.65, 0.23, 2.95, 0.53)
+    contact(c, 2.80, 0.38)
+
+    # Q from the shared contact to the pull-up and the other gate's contact
+    c.box("Metal1", X_N, 0.43, 2.45, 0.65)
+    c.box("Metal1", 2.19, 0.43, 2.45, 0.78)
+
+    # bit line contact on the top edge
+    c.box("Metal1", X_N - 0.15, 0.92, X_N + 0.15, 1.24)
+    c.square("Via1", X_N, PITCH, VIA)
+
+    # virtual rails on the bottom edge
+    c.box("Metal1", X_N - 0.18, -0.08, X_VSSV + 0.145, 0.08)
+    c.box("Metal1", X_VSSV - 0.145, -0.105, X_VSSV + 0.145, 0.105)
+    c.square("Via1", X_VSSV, 0, VIA)
+    c.box("Metal1", X_P - 0.145, -0.16, X_P + 0.145, 0.16)
+    c.square("Via1", X_P, 0, VIA)
+
+    # well tap on the top edge, out to the VDD line in the middle
+    c.box("Activ", X_P - 0.205, 0.93, X_P + 0.205, 1.23)
+    c.square("Cont", X_P, PITCH, 0.16)
+    c.box("Metal1", X_P - 0.13, 1.0, 2.705, 1.16)
+    c.box("Metal1", 2.415, 0.975, 2.705, 1.185)
+    c.square("Via1", WIDTH / 2, PITCH, VIA)
+
+    # One substrate tap per cell keeps VSS a single piece in the cell on its
+    # own, so the turned half draws none.
+    if tapped:
+        c.box("Activ", X_TAP - 0.15, -0.205, X_TAP + 0.15, 0.205)
+        c.box("pSD", X_TAP - 0.18, -0.35, X_TAP + 0.18, 0.35)
+        c.square("Cont", X_TAP, 0, 0.16)
+        c.box("Metal1", X_TAP - 0.145, -0.175, X_TAP + 0.145, 0.175)
+        for lower in (1, 2, 3):
+            c.square("Via%d" % lower, X_TAP, 0, VIA)
+        for metal in ("Metal2", "Metal3"):
+            c.box(metal, X_TAP - 0.21, -0.175, X_TAP + 0.21, 0.175)
+
+
+def bitcell(layout):
+    cell = layout.create_cell("bitcell")
+    c = Canvas(layout, cell)
+    bitcell_half(layout, c, tapped=True)
+    bitcell_half(layout, c.turned(TURN), tapped=False)
+
+    # well over both pull-ups and both well taps
+    c.box("NWell", X_P - 0.46, -0.46, WIDTH - X_P + 0.46, PITCH + 0.46)
+
+    # word line across the cell
+    c.box("Metal3", X_WL - 0.145, 0.44, WIDTH - X_WL + 0.145, 0.64)
+
+    # Each half reaches its rail contacts on its own line, so bars on the
+    # edges join the two lines of each rail within every cell.
+    c.box("Metal3", X_VSSV - 0.145, PITCH - 0.1, WIDTH - X_VSSV + 0.145, PITCH + 0.1)
+    c.square("Via2", X_VSSV, PITCH, VIA)
+    c.square("Via2", WIDTH - X_VSSV, PITCH, VIA)
+    c.box("Metal3", X_P - 0.145, -0.1, WIDTH - X_P + 0.145, 0.1)
+    c.square("Via2", X_P, 0, VIA)
+    c.square("Via2", WIDTH - X_P, 0, VIA)
+
+    # vertical lines
+    for net, metal, x in LINES:
+        c.box(metal, x - WIRE / 2, -0.145, x + WIRE / 2, PITCH + 0.145)
+    return cell
+
+
 # ----------------------------------------------------------------------------
 # Column
 # ----------------------------------------------------------------------------
-# The virtual rails stand 2 um clear of their neighbours, because at the
-# track pitch the coupling along the column alone fills their 70 fF budget.
+# The virtual rails stand 2 um clear of their neighbours along the sensors,
+# because their coupling there counts against the 70 fF rail budget.
 RAIL_ORDER = ["VDDV", None, "VSSV", None, "BL", "BLB", "VDD", "VSS", "SETN", "SETP",
               "PCHB", "SAE", "WEP", "D", "Q", "BYP", "BYPB", "ARM", "CLR", "FLAG", "VBN", "VBP"]
 RAILS = {}
@@ -623,10 +737,9 @@ PORTS = ["PCHB", "SAE", "WEP", "D", "Q", "BYP", "BYPB", "ARM", "CLR", "FLAG",
 BELOW = [senseamp, wdriver, precharge]
 ABOVE = [bics_vdd, bics_vss, flaglatch]
 BLOCK_GAP = 1.0
-
-
-def block_rails(block_nets):
-    return {net: RAILS[net] for net in block_nets if net in RAILS}
+STRAP_GAP = 0.7
+STRAPS_BELOW = ["BL", "BLB", "VDD", "VSS"]
+STRAPS_ABOVE = ["VDDV", "VSSV"]
 
 
 def column(out):
@@ -652,17 +765,37 @@ def column(out):
             y = offset + block.top + BLOCK_GAP
         return y
 
-    # bitline periphery, array, then the sensors next to the rails they watch
+    def strap(net, y, edge):
+        # array line out to the column line on a Metal3 strap
+        xs = [x for name, metal, x in LINES if name == net]
+        metal = [metal for name, metal, x in LINES if name == net][0]
+        for x in xs:
+            canvas.vwire(metal, x, edge, y, end=0.145)
+            canvas.via(2 if metal == "Metal2" else 3, x, y)
+        canvas.hwire("Metal3", RAILS[net], max(xs), y)
+        canvas.via(3, RAILS[net], y)
+        reach.setdefault(net, []).append(y)
+
+    # bitline periphery and the straps below the array
     y = stack(BELOW, 0.0)
-    cell = bitcell(layout, RAILS)
-    pitch = cell.top - cell.bottom
-    x1, x2, wl = cell.tracks["WL"][0]
+    base = y + len(STRAPS_BELOW) * TRACK + 0.5
+    for k, net in enumerate(STRAPS_BELOW):
+        strap(net, base - STRAP_GAP - k * TRACK, base)
+
+    # array, every other row mirrored onto the row below
+    cell = bitcell(layout)
     for row in range(16):
-        offset = y - cell.bottom + row * pitch
-        canvas.place(cell.cell, 0, offset)
-        connect(cell, offset)
-        canvas.label("Metal3", "WL%d" % row, x1, wl + offset)
-    stack(ABOVE, y + 16 * pitch + BLOCK_GAP)
+        if row % 2:
+            canvas.place(cell, 0, base + (row + 1) * PITCH, 0, mirror=True)
+        else:
+            canvas.place(cell, 0, base + row * PITCH)
+        canvas.label("Metal3", "WL%d" % row, WIDTH / 2, base + row * PITCH + PITCH / 2)
+    end = base + 16 * PITCH
+
+    # rail straps above the array, then the sensors that watch the rails
+    for k, net in enumerate(STRAPS_ABOVE):
+        strap(net, end + STRAP_GAP + k * TRACK, end)
+    stack(ABOVE, end + STRAP_GAP + len(STRAPS_ABOVE) * TRACK + BLOCK_GAP)
 
     # column lines
     for net, ys in reach.items():
@@ -679,18 +812,15 @@ def standalone_bitcell(out):
     layout = db.Layout()
     layout.dbu = 0.001
     PCELLS.clear()
-    rails = {net: RAILS[net] for net in BITCELL_PORTS if net in RAILS}
-    block = bitcell(layout, rails)
-    c = block.canvas
-    for net, x in rails.items():
-        c.vwire("Metal4", x, block.bottom, block.top, end=0)
-        c.label("Metal4", net, x, (block.bottom + block.top) / 2)
-    x1, x2, y = block.tracks["WL"][0]
-    c.label("Metal3", "WL", x1, y)
+    cell = bitcell(layout)
+    c = Canvas(layout, cell)
+    labelled = set()
+    for net, metal, x in LINES:
+        if net not in labelled:
+            c.label(metal, net, x, PITCH / 2)
+            labelled.add(net)
+    c.label("Metal3", "WL", WIDTH / 2, PITCH / 2)
     layout.write(os.path.join(out, "bitcell.gds"))
-
-
-BITCELL_PORTS = ["BL", "BLB", "WL", "VDDV", "VSSV", "VDD", "VSS"]
 
 
 def main():
