@@ -44,7 +44,7 @@ core:
 	$(PYTHON) layout/rail_cap.py build/extracted/column.spice
 
 column-png: core
-	$(KLAYOUT_PYTHON) layout/column_png.py build/gds/column.gds doc/figures/column.png
+	$(KLAYOUT_PYTHON) layout/column_png.py build/gds doc/figures
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
