@@ -137,39 +137,74 @@ change. Every other failing row was already on the pending list.
 
 ## 6 Drawn column
 
-The column is drawn by layout/column.py from the kit's PCells, one device at
-a time. Each block is a row of nMOS and a row of pMOS devices. Every
-diffusion column and gate leaves its row on a Metal2 stub and lands on a
-Metal3 track of its net, and the nets that run between blocks are vertical
-Metal4 lines on the left of the column. The sense amplifier, write driver and
-precharge sit below the 16 bit cells, and the two sensors and the flag latch
-above them, next to the rails that they watch. Each sensor's mirror input
-stands between the two halves of its copies, with a dummy at either end. The
-MIM capacitors are drawn over the sensors.
+The column is drawn by layout/column.py from the kit's PCells. Its 16 bit
+cells form an array by abutment, with every other row mirrored, so the bit
+lines, the virtual rails and VDD run as straight lines along it. The sense
+amplifier, write driver and precharge sit below the array, and the two
+sensors and the flag latch above it, so the rails leave the array only at its
+top, towards the sensors that watch them. Each of these blocks is a row of
+nMOS and a row of pMOS devices, in which every diffusion column and gate
+leaves its row on a Metal2 stub and lands on a Metal3 track of its net. The
+nets that run between blocks are vertical Metal4 lines on the left of the
+column, and each reaches the array on one short Metal3 strap at its end. Each
+sensor's mirror input stands between the two halves of its copies, with a
+dummy at either end. The MIM capacitors are drawn over the sensors.
 
 ![Drawn column](doc/figures/column.png)
 
-The picture is written by layout/column_png.py from the layout at commit
-"Keep the virtual rails clear of their neighbours and stack the sensors next
-to the array".
+### 6.1 Bit cell
 
-The figures below come from `signoff run signoff/column.toml --only
-drc,lvs,pex` and from layout/rail_cap.py at that commit. The rail figures
-count wiring only, and the budget of 70 fF includes the devices on the rail.
+The bit cell is a thin 6T cell, 4.65 um wide and 1.08 um tall (5.02 um2),
+point-symmetric about its centre. On each side the access device and the
+pull-down share one diffusion strip and its Q contact, and the pull-up stands
+in the n-well in the middle. The inverters cross-couple through their gate
+poly, which ends in a contact beside the opposite pull-up. The bit line, rail
+and tap contacts on the top and bottom edges are shared with the mirrored
+neighbour, so a pair of rows holds one substrate tap and two well taps.
+
+The nets of the cell run on the layers given below.
+
+| Net | Layer | Direction |
+|---|---|---|
+| BL, BLB | Metal2 | along the column |
+| VDDV, VSSV | Metal2, two lines each, joined by a Metal3 bar on one edge | along the column |
+| VDD | Metal2, from the well taps | along the column |
+| VSS | Metal4, from the substrate tap | along the column |
+| WL | Metal3, from a poly contact at each end | across the cell |
+
+signoff reports the cell's area as its bounding box, 9.29 um2, which also
+holds the well and the edge contacts that the cell shares with its
+neighbours.
+
+![Drawn bit cell](doc/figures/bitcell.png)
+
+### 6.2 Figures
+
+Both pictures are written by layout/column_png.py from the layout at commit
+"Redraw the bit cell as a compact thin 6T cell and build the array by
+abutment". The figures below come from `signoff run signoff/column.toml
+--only drc,lvs,pex`, from the same run on a trial copy of the netlist and
+from layout/rail_cap.py, all at that commit. The rail figures count wiring
+only, and the budget of 70 fF includes the devices on the rail.
 
 | Figure | Value |
 |---|---|
-| Column area | 16,244 um2 |
-| Bit cell area | 243.7 um2 |
+| Column area | 6,721 um2 |
+| Bit cell pitch | 4.65 um by 1.08 um, 5.02 um2 |
 | DRC, bit cell and column | no violation |
 | LVS, bit cell | match, 6 devices and 7 ports |
-| Column wiring | 855.1 fF |
-| VDDV wiring | 51.1 fF |
-| VSSV wiring | 69.4 fF |
+| LVS, column on the trial netlist | match, 173 devices and 30 ports |
+| Column wiring | 479.3 fF |
+| VDDV wiring | 28.9 fF |
+| VSSV wiring | 38.8 fF |
+
+The bit cell on its own carries 1.38 fF of VDDV wiring and 1.87 fF of VSSV
+wiring, so the array accounts for about 22 fF and 30 fF of the rail figures,
+and the straps and sensors for the rest. The array is 17.3 um of the
+column's 142 um height, and the sensors set its 47 um width.
 
 The column matches its schematic only after two changes to the netlist,
-which were checked on a copy outside the repository (173 devices and 30
-ports match). The estimated wire loads of spice/column.spice must leave the
+which were made on the trial copy outside the repository. The estimated wire loads of spice/column.spice must leave the
 drawn column, because LVS refuses ideal elements. The two 0.8 um
 capacitors XCSG of the sensors must grow to 1.15 um, because the kit's MIM
 has a minimum area of 1.30 um2 and its PCell draws nothing under 1.14 um.
