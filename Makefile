@@ -52,7 +52,8 @@ column-png: core
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build core
+	$(SIGNOFF) run signoff/column.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 test: build unit signoff

@@ -478,8 +478,7 @@ helperT_strike_v3_fast_hot). Two causes add up. The mirror gates put
 3.6 times the gate area on GF, so GF followed 29% of the rail dip instead of
 51%, and X took about 2 ns to reach the trip inverter's threshold instead of
 0.5 ns. The higher trip point also
-needs more copy current before X rises. The change stays on the branch
-trip-mirror-area and is not in the macro.
+needs more copy current before X rises. The change is not in the macro.
 
 4.19 Strike delay against trip margin
 -------------------------------------
