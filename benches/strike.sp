@@ -154,75 +154,78 @@ BSBN15 xcol.xc15.qb  0             I={(ms15==2 ? qs15 : 0)}/150p*(time > ts15 ? 
 BSBP15 vdd           xcol.xc15.qb  I={(ms15==3 ? qs15 : 0)}/150p*(time > ts15 ? exp(-(time-ts15)/200p)-exp(-(time-ts15)/50p) : 0)
 
 * stiff-rail copies at the hold point, struck with cells 0 to 12 in the grid
-* runs, for the charge that each flip draws from each rail
+* runs only, for the charge that each flip draws from each rail; the timing
+* runs leave them out, which saves a fifth of their device evaluations
 VRDD rdd 0 {vdd-0.11}
 VRSS rss 0 0.11
 VRBL rbl 0 {vdd}
+.if (copies == 1)
 XRC0  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN0  xrc0.q        0             I={copies*(ms0==0 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
-BRQP0  vdd           xrc0.q        I={copies*(ms0==1 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
-BRBN0  xrc0.qb       0             I={copies*(ms0==2 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
-BRBP0  vdd           xrc0.qb       I={copies*(ms0==3 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
+BRQN0  xrc0.q        0             I={(ms0==0 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
+BRQP0  vdd           xrc0.q        I={(ms0==1 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
+BRBN0  xrc0.qb       0             I={(ms0==2 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
+BRBP0  vdd           xrc0.qb       I={(ms0==3 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
 XRC1  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN1  xrc1.q        0             I={copies*(ms1==0 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
-BRQP1  vdd           xrc1.q        I={copies*(ms1==1 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
-BRBN1  xrc1.qb       0             I={copies*(ms1==2 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
-BRBP1  vdd           xrc1.qb       I={copies*(ms1==3 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
+BRQN1  xrc1.q        0             I={(ms1==0 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
+BRQP1  vdd           xrc1.q        I={(ms1==1 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
+BRBN1  xrc1.qb       0             I={(ms1==2 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
+BRBP1  vdd           xrc1.qb       I={(ms1==3 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
 XRC2  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN2  xrc2.q        0             I={copies*(ms2==0 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
-BRQP2  vdd           xrc2.q        I={copies*(ms2==1 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
-BRBN2  xrc2.qb       0             I={copies*(ms2==2 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
-BRBP2  vdd           xrc2.qb       I={copies*(ms2==3 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
+BRQN2  xrc2.q        0             I={(ms2==0 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
+BRQP2  vdd           xrc2.q        I={(ms2==1 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
+BRBN2  xrc2.qb       0             I={(ms2==2 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
+BRBP2  vdd           xrc2.qb       I={(ms2==3 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
 XRC3  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN3  xrc3.q        0             I={copies*(ms3==0 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
-BRQP3  vdd           xrc3.q        I={copies*(ms3==1 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
-BRBN3  xrc3.qb       0             I={copies*(ms3==2 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
-BRBP3  vdd           xrc3.qb       I={copies*(ms3==3 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
+BRQN3  xrc3.q        0             I={(ms3==0 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
+BRQP3  vdd           xrc3.q        I={(ms3==1 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
+BRBN3  xrc3.qb       0             I={(ms3==2 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
+BRBP3  vdd           xrc3.qb       I={(ms3==3 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
 XRC4  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN4  xrc4.q        0             I={copies*(ms4==0 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
-BRQP4  vdd           xrc4.q        I={copies*(ms4==1 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
-BRBN4  xrc4.qb       0             I={copies*(ms4==2 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
-BRBP4  vdd           xrc4.qb       I={copies*(ms4==3 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
+BRQN4  xrc4.q        0             I={(ms4==0 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
+BRQP4  vdd           xrc4.q        I={(ms4==1 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
+BRBN4  xrc4.qb       0             I={(ms4==2 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
+BRBP4  vdd           xrc4.qb       I={(ms4==3 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
 XRC5  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN5  xrc5.q        0             I={copies*(ms5==0 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
-BRQP5  vdd           xrc5.q        I={copies*(ms5==1 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
-BRBN5  xrc5.qb       0             I={copies*(ms5==2 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
-BRBP5  vdd           xrc5.qb       I={copies*(ms5==3 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
+BRQN5  xrc5.q        0             I={(ms5==0 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
+BRQP5  vdd           xrc5.q        I={(ms5==1 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
+BRBN5  xrc5.qb       0             I={(ms5==2 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
+BRBP5  vdd           xrc5.qb       I={(ms5==3 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
 XRC6  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN6  xrc6.q        0             I={copies*(ms6==0 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
-BRQP6  vdd           xrc6.q        I={copies*(ms6==1 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
-BRBN6  xrc6.qb       0             I={copies*(ms6==2 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
-BRBP6  vdd           xrc6.qb       I={copies*(ms6==3 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
+BRQN6  xrc6.q        0             I={(ms6==0 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
+BRQP6  vdd           xrc6.q        I={(ms6==1 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
+BRBN6  xrc6.qb       0             I={(ms6==2 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
+BRBP6  vdd           xrc6.qb       I={(ms6==3 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
 XRC7  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN7  xrc7.q        0             I={copies*(ms7==0 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
-BRQP7  vdd           xrc7.q        I={copies*(ms7==1 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
-BRBN7  xrc7.qb       0             I={copies*(ms7==2 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
-BRBP7  vdd           xrc7.qb       I={copies*(ms7==3 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
+BRQN7  xrc7.q        0             I={(ms7==0 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
+BRQP7  vdd           xrc7.q        I={(ms7==1 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
+BRBN7  xrc7.qb       0             I={(ms7==2 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
+BRBP7  vdd           xrc7.qb       I={(ms7==3 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
 XRC8  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN8  xrc8.q        0             I={copies*(ms8==0 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
-BRQP8  vdd           xrc8.q        I={copies*(ms8==1 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
-BRBN8  xrc8.qb       0             I={copies*(ms8==2 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
-BRBP8  vdd           xrc8.qb       I={copies*(ms8==3 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
+BRQN8  xrc8.q        0             I={(ms8==0 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
+BRQP8  vdd           xrc8.q        I={(ms8==1 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
+BRBN8  xrc8.qb       0             I={(ms8==2 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
+BRBP8  vdd           xrc8.qb       I={(ms8==3 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
 XRC9  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN9  xrc9.q        0             I={copies*(ms9==0 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
-BRQP9  vdd           xrc9.q        I={copies*(ms9==1 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
-BRBN9  xrc9.qb       0             I={copies*(ms9==2 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
-BRBP9  vdd           xrc9.qb       I={copies*(ms9==3 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
+BRQN9  xrc9.q        0             I={(ms9==0 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
+BRQP9  vdd           xrc9.q        I={(ms9==1 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
+BRBN9  xrc9.qb       0             I={(ms9==2 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
+BRBP9  vdd           xrc9.qb       I={(ms9==3 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
 XRC10 rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN10 xrc10.q       0             I={copies*(ms10==0 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
-BRQP10 vdd           xrc10.q       I={copies*(ms10==1 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
-BRBN10 xrc10.qb      0             I={copies*(ms10==2 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
-BRBP10 vdd           xrc10.qb      I={copies*(ms10==3 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
+BRQN10 xrc10.q       0             I={(ms10==0 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
+BRQP10 vdd           xrc10.q       I={(ms10==1 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
+BRBN10 xrc10.qb      0             I={(ms10==2 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
+BRBP10 vdd           xrc10.qb      I={(ms10==3 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
 XRC11 rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN11 xrc11.q       0             I={copies*(ms11==0 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
-BRQP11 vdd           xrc11.q       I={copies*(ms11==1 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
-BRBN11 xrc11.qb      0             I={copies*(ms11==2 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
-BRBP11 vdd           xrc11.qb      I={copies*(ms11==3 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
+BRQN11 xrc11.q       0             I={(ms11==0 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
+BRQP11 vdd           xrc11.q       I={(ms11==1 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
+BRBN11 xrc11.qb      0             I={(ms11==2 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
+BRBP11 vdd           xrc11.qb      I={(ms11==3 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
 XRC12 rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN12 xrc12.q       0             I={copies*(ms12==0 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
-BRQP12 vdd           xrc12.q       I={copies*(ms12==1 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
-BRBN12 xrc12.qb      0             I={copies*(ms12==2 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
-BRBP12 vdd           xrc12.qb      I={copies*(ms12==3 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
+BRQN12 xrc12.q       0             I={(ms12==0 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
+BRQP12 vdd           xrc12.q       I={(ms12==1 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
+BRBN12 xrc12.qb      0             I={(ms12==2 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
+BRBP12 vdd           xrc12.qb      I={(ms12==3 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
+.endif
 
 * ----------------------------------------------------------------------------
 * Step clamp
@@ -258,6 +261,7 @@ CCLC clc 0 1p
 .ic v(xcol.xc13.q)={st*vdd} v(xcol.xc13.qb)={vdd-st*vdd}
 .ic v(xcol.xc14.q)={st*vdd} v(xcol.xc14.qb)={vdd-st*vdd}
 .ic v(xcol.xc15.q)={st*vdd} v(xcol.xc15.qb)={vdd-st*vdd}
+.if (copies == 1)
 .ic v(xrc0.q)={st*vdd} v(xrc0.qb)={vdd-st*vdd}
 .ic v(xrc1.q)={st*vdd} v(xrc1.qb)={vdd-st*vdd}
 .ic v(xrc2.q)={st*vdd} v(xrc2.qb)={vdd-st*vdd}
@@ -271,6 +275,7 @@ CCLC clc 0 1p
 .ic v(xrc10.q)={st*vdd} v(xrc10.qb)={vdd-st*vdd}
 .ic v(xrc11.q)={st*vdd} v(xrc11.qb)={vdd-st*vdd}
 .ic v(xrc12.q)={st*vdd} v(xrc12.qb)={vdd-st*vdd}
+.endif
 .ic v(xcol.xflag.q)=0
 
 * ----------------------------------------------------------------------------
@@ -722,8 +727,12 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     end
     let dly = rise[0]
     let flagged = (not pre) and (dly le 5)
+    let clrns = (stc[j] - ts)*1e9
+    if kind eq 7
+      let clrns = 10
+    end
     set dtext = "none"
-    if (not pre) and (dly lt 1e3)
+    if (not pre) and (dly lt clrns)
       set dtext = "$&dly"
     end
     let wm = (tb gt ts) and (tb le ts + 5n)
@@ -789,7 +798,6 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
         set ptext = "$&x"
       end
     end
-    let clrns = (stc[j] - ts)*1e9
     set ctext = "$&clrns"
     if kind eq 7
       set ctext = "none"
