@@ -232,9 +232,9 @@ BRBP12 vdd           xrc12.qb      I={(ms12==3 ? qs12 : 0)}/150p*(time > ts12 ? 
 * ----------------------------------------------------------------------------
 * ngspice cannot change its maximum step within a run, and a breakpoint every
 * 10 ps costs four time points each. Two capacitors driven in quadrature at
-* clampfreq are switched on over the 5 ns after each strike instead, and their
-* truncation error holds the step under 8.5 ps at 13 GHz and near 4.3 ps at 26 GHz.
-* The bench prints the longest step of every window.
+* clampfreq are switched on over the 5 ns after each strike instead. Their
+* truncation error holds the step under 8.6 ps at 13 GHz and near 4 ps at
+* 26 GHz. The bench prints the longest step of every window.
 .param clampfreq=13e9
 VENV env 0 PWL(0 0)
 BCLS cls 0 V=1+0.1*v(env)*sin(6.283185307*clampfreq*time)
