@@ -172,6 +172,83 @@ reltol stays at 1e-3, so the cost is about 2,400 extra time points a
 pattern run. The power deck's stops with the kit-cell sequencer fall at
 clock edges and in the supply ramp, and the grid does not cover them.
 
+2.9 Strike bench step
+---------------------
+The strike bench must step at most 10 ps over the 5 ns after every strike.
+ngspice keeps one maximum step for a whole transient, and a PWL breakpoint
+every 10 ps costs about four time points each, because the step after a
+breakpoint is cut to a tenth of the gap. On the 13 strikes of one grid mode
+at typical, breakpoints over the 5 ns windows took 173 CPU seconds for 34,070
+points, and a 10 ps maximum step over the whole run 222 s for 49,003 points.
+
+The bench instead switches on two 1 pF capacitors, driven in quadrature by a
+sine, over each window. Their truncation error bounds the step there, while
+the rest of the run steps up to 1 ns. At 12 GHz the same 13 strikes took 69 s
+with a longest window step of 8.6 ps, and at 16 GHz 6.5 ps. The deck runs the
+clamp at 13 GHz and prints the longest step of every window beside its case.
+These figures come from ngspice runs of the previous strike deck's first mode
+with its control block changed, outside CI.
+
+The deck of the typical run in 4.20 was run once more outside CI with the
+clamp at 26 GHz, which halved the longest window step from 8.37 to 4.21 ps.
+Every one of the 184 verdicts (156 strikes and 28 release-only runs) stayed
+the same, missed stayed 9, and no flagged delay moved by more than 0.093 ns
+(open_10 at 300 fC, 2.154 against 2.062 ns, which is also the worst flagged
+flip). The run took 23.3 CPU minutes against 13.0.
+
+The cases run as 28 short transients in one control block. Each run opens the
+bypass at 10 ns with ARM, lands its cases and ends at a PD entry, so that each
+carries one of the 28 PD cases. The four grid runs take one mode each. The
+other runs hold the timing cases, with all cells storing 0 or 1 in turn, at
+the grid's smallest flipping charge of each polarity (near-critical) and at
+300 fC. The case list is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Strike
+     - Charges
+     - Strikes
+   * - grid
+     - 25 ns after the bypass opens, then every 60 ns
+     - 1 to 300 fC, each node, each stored value
+     - 52
+   * - open
+     - 0.5, 1, 2, 3, 5 and 10 ns after the bypass reopens after an access
+     - near-critical and 300 fC, each polarity
+     - 24
+   * - edge
+     - 6 to 0 ns before an access edge, in 1 ns steps
+     - as open
+     - 28
+   * - pd
+     - 6 to 0 ns before PD entry, in 1 ns steps
+     - as open
+     - 28
+   * - paired
+     - 300 fC, then the other polarity 20, 40, 60 and 100 ns later
+     - 10 fC, or the near-critical charge where that is larger
+     - 16
+   * - clear
+     - on the CLR edge that clears a near-critical strike of the other
+       polarity
+     - as open
+     - 8
+   * - release only
+     - none; the bypass opens at 10 ns, and closes and reopens twice more in
+       the grid runs
+     - none
+     - 28 runs
+
+CLR follows each strike as the sequencer drives it for a flag due 2.5 ns after
+the strike. The capture clock starts two edges after the free-running detect
+first sees FLAG, and FLAG then passes two more stages, so CLR rises at the
+fifth edge from the first one after the flag, 42.5 to 52.5 ns after the
+strike, and stays high for one cycle. An Icarus run of the sequencer gave a
+flag at 212 ns and CLR from 255 to 265 ns. The previous bench cleared 25 ns
+after each strike.
+
 3 Sequencer
 ===========
 
@@ -529,3 +606,95 @@ copy ratio of 4 the margin over 200 samples needs the trip point about 20%
 over the hold current at every corner and at least four times the first
 mirror area, and no change above keeps the typical supply-side flag within
 the 1.53 ns worst delay of the macro's strike run. This is still open.
+
+4.20 Strike cases around accesses, PD entry and clears
+------------------------------------------------------
+The case list of 2.9 ran at the five corners on the commit "Strike bench:
+leave the stiff-rail copies out of the timing runs" (`signoff sim`, strike,
+each corner, one thread). The charge grid missed no flip at any corner, no
+release-only run set a flag, and no window stepped over 8.6 ps. The results
+are given below, each entry as missed over flipping strikes of its kind.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Grid
+     - Open
+     - Edge
+     - PD
+     - Paired
+     - Clear
+     - Missed
+     - Worst flagged (ns)
+     - CPU (min)
+   * - typical
+     - 0/22
+     - 2/15
+     - 2/20
+     - 5/20
+     - 0/9
+     - 0/6
+     - 9
+     - 2.15
+     - 13.0
+   * - slow_cold
+     - 0/20
+     - 3/18
+     - 4/20
+     - 7/20
+     - 2/10
+     - 0/6
+     - 16
+     - 3.25
+     - 13.4
+   * - fast_hot
+     - 0/19
+     - 2/18
+     - 3/21
+     - 2/20
+     - 2/12
+     - 0/6
+     - 9
+     - 2.57
+     - 12.9
+   * - sf_cold
+     - 0/20
+     - 5/18
+     - 2/20
+     - 4/20
+     - 1/10
+     - 1/6
+     - 13
+     - 3.84
+     - 13.3
+   * - fs_hot
+     - 0/27
+     - 3/9
+     - 3/20
+     - 5/19
+     - 2/11
+     - 0/6
+     - 13
+     - 3.85
+     - 14.2
+
+Four patterns account for the misses, and all of them are still open:
+
+- A strike landed on an access edge or on PD entry trips neither sensor at
+  any corner, because the bypass closes within a few hundred picoseconds, and
+  at slow_cold and fs_hot a flip 2 or 3 ns before the edge is missed too. At
+  PD entry ARM falls with BYP, so flips up to 3 ns before PD are lost where
+  the set comes after the fall.
+- A 300 fC strike on a node storing 0, landed in the slot after a 300 fC
+  strike on a node storing 1 (about 70 ns later, with an access between),
+  trips neither sensor at any corner 1 and 3 ns after the bypass reopens. It
+  is also missed 10 ns after the reopening at slow_cold, sf_cold and fs_hot,
+  and 5 ns before an access edge at slow_cold and sf_cold. The same strike on
+  a settled column in the grid is flagged.
+- A second flip 20 or 40 ns after a 300 fC strike lands before the clear of
+  the first, so it finds the flag set and counts as missed. A few later
+  cases (PD entry at typical, a clear case at sf_cold) found the flag set
+  again after its clear by a sensor still tripped from the slot before.
+- At sf_cold, 20 fC flips 0.5 and 2 ns after the bypass reopens are flagged
+  after 7.2 and 5.1 ns.
