@@ -762,6 +762,10 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
       else
         let x = $missed + 1
         set missed = "$&x"
+        * a missed flip enters the delay as 25 ns, five times the limit
+        if 25 gt $worst
+          set worst = 25
+        end
       end
       if kind eq 0
         if (mode eq 0) or (mode eq 2)
@@ -878,10 +882,10 @@ echo "steps windows=$nwin over_10ps=$coarse longest_ps=$longest"
 * judged figures
 echo "missed = $missed"
 echo "release_flags = $relflags"
-if $nflip gt $missed
+if $nflip gt 0
   echo "flag_delay_ns = $worst"
 else
-  echo "no flipping strike was flagged, so there is no flag delay"
+  echo "no strike flipped a cell, so there is no flag delay"
 end
 .endc
 .end
