@@ -698,3 +698,19 @@ Four patterns account for the misses, and all of them are still open:
   again after its clear by a sensor still tripped from the slot before.
 - At sf_cold, 20 fC flips 0.5 and 2 ns after the bypass reopens are flagged
   after 7.2 and 5.1 ns.
+
+4.21 Gate step capacitor under the MIM minimum
+----------------------------------------------
+XCSG, the 0.8 x 0.8 um MIM from the bypass control to GF in both sensors,
+cannot be drawn, because the kit's MIM has a minimum area of 1.30 um2 and its
+PCell draws nothing under 1.14 um. Both grown to 1.15 x 1.15 um, the strike
+bench of the time (charge grid on a settled column) missed 0, 4, 0, 4 and 6
+flips at typical, slow_cold, fast_hot, sf_cold and fs_hot, against 0, 0, 0,
+4 and 2 before. The slow_cold and fs_hot misses are ground-side flips
+that found the flag still set or came late. With only the supply side grown,
+slow_cold still missed 2 (ground-side 30 fC flips with the flag set from the
+strike before) and fs_hot and sf_cold kept their 2 and 4 (`signoff sim`,
+strike, one corner a run, on the tree of commit "Column configuration in
+CI"). Both capacitors stay at 0.8 um in the schematic, so the drawn column
+matches it only with the larger size. The step is to be set again for the
+extracted rails, which carry more capacitance than the estimates.
