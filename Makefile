@@ -8,7 +8,7 @@ PYTHON         ?= python3
 SIGNOFF        ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build strike pattern mc wake core column-png model unit signoff test clean
+.PHONY: all build strike pattern mc wake core rails column-png model unit signoff test clean
 
 all: build
 
@@ -40,6 +40,9 @@ model:
 # rail figures are printed only from a matching column.
 core:
 	$(KLAYOUT_PYTHON) layout/column.py build/gds
+
+# Needs an LVS match, which waits for the netlist changes in signoff/pending.
+rails: core
 	$(SIGNOFF) extract signoff/column.toml column
 	$(PYTHON) layout/rail_cap.py build/extracted/column.spice
 

@@ -108,9 +108,10 @@ make test       # CI's command: build from source, unit tests, signoff run
 ```
 
 `make pattern`, `make wake` and `make mc` run those benches at one corner.
-`make core` draws the column into build/gds, extracts it and prints the
-wiring capacitance of the two virtual rails (section 6). `make model` fails
-until the model is built.
+`make core` draws the column into build/gds. `make rails` extracts it and
+prints the wiring capacitance of the two virtual rails (section 6), and it
+fails until the column's netlist matches the layout (signoff/pending).
+`make model` fails until the model is built.
 
 ## 4 Layout of the repository
 
