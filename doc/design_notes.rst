@@ -1,6 +1,6 @@
-=====================
+======================
 sram16x16 design notes
-=====================
+======================
 
 Each design failure met while the macro was built is recorded here with its
 cause and its fix. Figures name the bench and corner that showed them.
@@ -147,7 +147,7 @@ evaluation was 91% of the time, and the kit-cell sequencer holds 5,138 of the
 source has not been traced yet.
 
 2.8 Pattern deck stopped at slow_cold after the sensor rebuild
--------------------------------------------------------------
+--------------------------------------------------------------
 In the clean-clone CI run on the rebuilt sensors the pattern deck at
 slow_cold stopped at 747 ns with "timestep too small" (step 1.25e-21 s) at
 the internal node of the clock-entry OR gate (a kit sg13g2_or2_2), the node
@@ -398,7 +398,7 @@ latches come up clear. The clear at reset must not depend on the ramp, so
 this is a design fault, and it is still open.
 
 4.11 Sensor pair and flag latch rebuilt with fewer devices
----------------------------------------------------------
+----------------------------------------------------------
 The sensor pair and the flag latch took 140 devices a column, 2,240 of the
 5,256 devices in every whole-macro deck. They now take 49. The settle logic
 went (4.2), the four mirror copies are one four-finger device, the bleed is

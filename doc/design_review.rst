@@ -203,9 +203,9 @@ the sequencer's power, belongs to the next stage of the work.
      - Bench counts a flag high before a strike as a miss and prints the
        SETN and SETP release. Circuit: settle logic removed, whole-unit
        loads on SETN and SETP.
-     - strike bench. Bench part passes. Circuit: no miss at slow_cold with
-       whole-unit loads. Open: four flips at sf_cold find the flag still set
-       (design notes 4.16).
+     - strike bench, which prints the SETN and SETP release after every
+       strike. Bench part passes. Open: with the whole case list some flips
+       still find the flag set by the strike before (design notes 4.20).
    * - R3
      - 7 fC flips flagged after 6.7 ns at fs_hot.
      - Short wide inverter input devices, so X need not swing far.
@@ -215,9 +215,11 @@ the sequencer's power, belongs to the next stage of the work.
      - Ground-side sensor trips at rest at fast_hot.
      - Copies held at the input's drain voltage by a cascode on the mirror
        gate (design notes 4.12). Mirror area unchanged.
-     - trip bench, fast_hot. Open: in CI 29 of 200 samples read under
-       10%, 22 of them 0 because the supply-side sensor trips at rest
-       (supply-side sigma 38 nA). Mirror area not raised yet.
+     - trip bench, fast_hot. Open: 29 of 200 samples read under 10%, 22
+       of them 0 because the supply-side sensor trips at rest (supply-side
+       sigma 38 nA). A four times larger supply mirror met the margin but
+       slowed the supply-side flags threefold, so it was set aside (design
+       notes 4.17 to 4.19).
    * - R5
      - Trip bench reads a dead sensor as a pass.
      - DC sweep per sensor from a pinned hold, SETN and SETP apart, failing
@@ -229,37 +231,44 @@ the sequencer's power, belongs to the next stage of the work.
      - Stability bench without an operating point at slow_cold.
      - Settle logic removed, so the operating point is found unpinned.
      - stability bench, 82.6 to 88.5 degrees at the five corners. Open: the
-       run at the corner's largest column leakage.
+       run at the corner's largest column leakage. With 16 real cells as
+       the load the AC operating point lands with every cell at mid-rail.
    * - R7
      - 300 fC missed 20 ns after the bypass opens at slow_cold, with a
        bias-dependent strike source.
      - Boost logic removed.
-     - Open: the bias-dependent strike source and the cases after the
-       bypass opens at every corner.
+     - strike bench with the whole case list at every corner. Open: 2 to 5
+       flips a corner are missed in the 10 ns after the bypass reopens, and
+       the bias-dependent strike source is not built.
    * - R8
      - Sequencer power at typical.
      - Next stage (gated clock for ERR and idle registers).
      - power bench. Open.
    * - R9
      - mc slice uses kit gates for the wordline driver.
-     - Not started.
-     - Open.
+     - The slice uses two of the decoder's own wordline drivers and both
+       sensors with their bypass switches closed.
+     - mc bench at slow_cold and fast_hot, 200 samples each.
    * - R10
      - hold SNM on rails set by bench sources.
-     - Not started.
+     - A column with its sensors was tried outside the project. The
+       butterfly's forcing current reached the shared rails and the figure
+       came out above half the rail span.
      - Open (signoff/pending, hold-snm-sensors).
    * - R11
      - 100 ps step turns verdicts near the trip point.
      - Strike bench step of at most 10 ps after each strike.
-     - Open: the 10 ps bench with the whole case list exists on a work
-       branch and is over its CPU budget (about 33 minutes at typical), so
-       the landed bench still steps 100 ps.
+     - strike bench. Every 5 ns window stepped at most 8.6 ps at the five
+       corners, and with the step halved at typical all 184 verdicts held and
+       no delay moved more than 0.093 ns (design notes 2.9). Passes.
    * - R12
      - Strikes in the first 10 ns after the bypass opens are flagged late or
        not at all.
      - Step capacitors kept, settle logic removed. The common-mode reference
        of the plan is not built yet.
-     - Open: strike cases after the bypass opens.
+     - strike cases 0.5 to 10 ns after the bypass reopens, every corner.
+       Open: a 300 fC ground-side strike 1 to 3 ns after reopening that
+       follows a supply-side 300 fC strike is missed at every corner.
 
 4 Second review of the sensor plan
 ==================================
@@ -280,12 +289,14 @@ rebuilt sensors.
      - A flip just before an access edge is lost when the bypass closes.
      - Mirror gate held across the close. Tried and set aside, because the
        held gate floats over long closures (design notes 4.15).
-     - Open: strikes 6 to 0 ns before an access edge and before PD.
+     - strikes 6 to 0 ns before an access edge and before PD, every corner.
+       Open: flips at 0 ns before an access edge are missed at every corner,
+       and flips up to 3 ns before PD, because ARM falls with BYP.
    * - 14
      - A capacitive step alone cannot land the rail at hold at every corner.
      - Step for gain, common-mode reference for accuracy.
-     - Open: the common-mode reference is not built, and the release-only
-       runs are still to come.
+     - release-only runs set no flag at any corner. Open: the common-mode
+       reference is not built.
    * - 15
      - The common-mode reference alone is too slow at slow_cold.
      - Step and reference together.

@@ -205,8 +205,12 @@ and the straps and sensors for the rest. The array is 17.3 um of the
 column's 142 um height, and the sensors set its 47 um width.
 
 The column matches its schematic only after two changes to the netlist,
-which were made on the trial copy outside the repository. The estimated wire loads of spice/column.spice must leave the
+which were made on a trial copy outside the repository and are not yet in
+the macro (signoff/pending, column:lvs). The estimated wire loads of spice/column.spice must leave the
 drawn column, because LVS refuses ideal elements. The two 0.8 um
 capacitors XCSG of the sensors must grow to 1.15 um, because the kit's MIM
 has a minimum area of 1.30 um2 and its PCell draws nothing under 1.14 um.
+Grown to 1.15 um in the schematic, they cost ground-side flips at slow_cold
+and fs_hot (design notes 4.21), so the schematic keeps 0.8 um until the
+opening step is set again for the extracted rails.
 
