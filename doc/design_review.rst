@@ -194,9 +194,9 @@ the sequencer's power, belongs to the next stage of the work.
      - Whole-macro decks give no figure in CI.
      - Function decks set reltol 1e-3 in their own text. The sensor pair and
        flag latch shed devices from 140 to 49 a column (design notes 4.11).
-     - CI wall time in the README. Open: 73 minutes, over the 60 minute
-       ceiling, and the power deck with the kit-cell sequencer needs more than
-       its budget.
+     - CI wall time in the README. Function rows now have figures at every
+       corner. Open: 73 minutes, over the 60 minute ceiling, and the power
+       deck with the kit-cell sequencer needs more than its budget.
    * - R2
      - Strike runs void at slow_cold and fast_hot, and a flag still set
        from the previous strike.

@@ -37,26 +37,27 @@ whole-macro benches, and as synthesised kit cells in the power bench.
 ## 2 Results
 
 Every figure below is from the schematic with estimated wire loads, because
-the column is not drawn yet. All come from the clean-clone run of `.ci/run`
-in section 5 (`signoff run`, at commit "Pending list for the rebuilt
-sensors"), except the power figures, which come from the earlier clean-clone
-run at commit "Design note on the power deck" with the first-cut sensors and
-a 40 minute limit. Rows still open stand in signoff/pending with their reason.
+the macro does not run on the drawn column yet. All come from the clean-clone
+run of `.ci/run` in section 5 (`signoff run`, at commit "make core only
+draws the column"), except the power figures, which come
+from the earlier clean-clone run at commit "Design note on the power deck"
+with the first-cut sensors and a 40 minute limit. Rows still open stand in
+signoff/pending with their reason.
 
 | Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
 | function_typical (errors) | 0 | 0 | | | | | met |
-| function (errors) | 0 | 0 | no value | 0 | 0 | 0 | open |
-| pattern_false_flags | 0 | 0 | no value | 0 | 0 | 0 | open |
-| wake_time (ns) | at most 200 | 131.3 | 132.1 | 130.9 | 131.6 | 131.6 | met |
+| function (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| pattern_false_flags | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| wake_time (ns) | at most 200 | 131.2 | 132.0 | 130.9 | 131.5 | 131.6 | met |
 | wake_false_flags | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | idle_false_flags | 0 | | | 0 | | | met |
 | read_access (ns) | at most 4 | 1.03 | 1.69 | 0.75 | 1.32 | 1.31 | met |
 | read_access_slow (ns, stretch) | at most 2.5 | | 1.69 | | | | met |
 | reference_startup (ns) | at most 200 | 149.7 | 198.0 | 63.6 | 176.2 | 115.0 | met |
 | sensor_stability (deg) | at least 45 | 85.9 | 84.2 | 88.5 | 83.5 | 87.6 | met |
-| strike_missed | 0 | 0 | 0 | 0 | 4 | 2 | open |
-| strike_flag_delay (ns) | at most 5 | 1.53 | 2.33 | 1.30 | 25 | 25 | open |
+| strike_missed | 0 | 9 | 16 | 9 | 13 | 13 | open |
+| strike_flag_delay (ns) | at most 5 | 25 | 25 | 25 | 25 | 25 | open |
 | trip_margin (%) | at least 10, 200 samples | | | 0 (29 of 200 under 10) | | | open |
 | read_snm (mV, mean - 3 sigma) | at least 60 | | | 136.9 (125 C) | | | met |
 | hold_snm (mV, mean - 3 sigma) | at least 60 | | | 278.4 (125 C) | | | met on a stand-in |
@@ -67,30 +68,35 @@ a 40 minute limit. Rows still open stand in signoff/pending with their reason.
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, +0.075, +0.060 | | | | | met |
 
-At fs_hot and sf_cold the strike figure of 25 ns is the value given to a
-missed flip. The worst flagged flips took 4.72 ns at fs_hot and 1.55 ns at
-sf_cold. The fs_hot misses are 300 fC ground-side strikes landed 20 ns after
-the bypass opens, and the sf_cold misses are flips that find the flag still
-set from the previous strike. The trip figure is the worst of 200 fast_hot
-samples. 22 samples read 0 because the supply-side sensor trips at rest. The
-flow figures are the slow corner's setup slack and the fast corner's hold
-slack, with a 5% derate, from `make flow-figures`.
+The strike bench lands the charge grid on a settled column and the timing
+cases of the plan (after the bypass reopens, before an access edge and before
+power-down, paired strikes, a strike at CLR, release-only spans). The charge
+grid missed no flip at any corner, and no release-only span set a flag. The
+misses are strikes at an access edge or at power-down entry, a 300 fC
+ground-side strike soon after the bypass reopens that follows a supply-side
+300 fC strike, and second strikes of a pair that land before the first clear.
+A missed flip enters the delay row as 25 ns. The worst flagged flips took
+2.15, 3.25, 2.57, 3.84 and 3.85 ns at typical, slow_cold, fast_hot, sf_cold and
+fs_hot. The trip figure is the worst of 200 fast_hot samples, and 22 samples
+read 0 because the supply-side sensor trips at rest. The flow figures are the
+slow corner's setup slack and the fast corner's hold slack, with a 5% derate,
+from `make flow-figures`.
 
 The CPU time of each bench at one corner is given below, on one thread, with
 up to nine simulations sharing the machine's eight cores, as in CI.
 
 | Bench | Corner | CPU (min) |
 |---|---|---|
-| idle | fast_hot | 46 |
-| pattern | typical, slow_cold, fast_hot, sf_cold, fs_hot | 34.3, 25.9 (stopped at 747 ns), 32.7, 36.6, 31.9 |
-| wake | typical, slow_cold, fast_hot, sf_cold, fs_hot | 11.7, 12.0, 11.2, 12.2, 11.0 |
+| idle | fast_hot | 28 |
+| pattern | typical, slow_cold, fast_hot, sf_cold, fs_hot | 32.7, 35.9, 31.2, 34.3, 32.4 |
+| wake | typical, slow_cold, fast_hot, sf_cold, fs_hot | 12.9, 14.6, 13.1, 14.1, 14.0 |
 | power | typical | over its 15 minute limit |
-| strike | typical to fs_hot | 5.3 to 5.9 |
+| strike | typical, slow_cold, fast_hot, sf_cold, fs_hot | 13.2, 13.2, 12.7, 13.7, 13.6 |
 | stability | each corner | 0.2 |
 
-These are the wall times of one-thread runs in that CI run. Before the sensor
-rebuild the same decks took 53.3 to 40.5 minutes (pattern), 16.2 to 19.1
-(wake), 68 (idle) and 8 to 10 (strike).
+These are the wall times of one-thread runs in that CI run. The signoff run
+dispatches the pattern, strike and wake decks before the idle deck, so the
+idle deck starts about 28 minutes into the run.
 
 ## 3 Set-up
 
@@ -127,14 +133,13 @@ fails until the column's netlist matches the layout (signoff/pending).
 
 ## 5 Last run
 
-A whole `.ci/run` on a clean clone at commit "Pending list for the rebuilt
-sensors" (HOME empty, CI set) ended SIGNOFF FAIL, exit 2. Its `make test`
-took 73 minutes of wall time, over the 60 minute ceiling. 15 of 23
-specification items passed. The pattern deck at slow_cold stopped at 747 ns
-with "timestep too small" at the clock-entry OR gate, so function and
-pattern_false_flags have no value there. Those two rows were then added to
-the pending list with that reason, and CI was not run again after that
-change. Every other failing row was already on the pending list.
+A whole `.ci/run` on a clean clone at commit "make core only draws the
+column" (HOME empty, CI set) ended SIGNOFF OPEN for both configurations,
+exit 0. The commits after it change only the README and the review tables. Its `make test` took 4,400 s (73 minutes) of wall
+time, over the 60 minute ceiling (signoff/pending, ci-wall-time). The column
+configuration passed DRC and PEX, with its LVS and strike row open. For the
+macro 17 of 23 specification items passed, and every failing item is on the
+pending list.
 
 ## 6 Drawn column
 
