@@ -135,7 +135,9 @@ fails until the column's netlist matches the layout (signoff/pending).
 
 A whole `.ci/run` on a clean clone at commit "make core only draws the
 column" (HOME empty, CI set) ended SIGNOFF OPEN for both configurations,
-exit 0. The commits after it change only the README and the review tables. Its `make test` took 4,400 s (73 minutes) of wall
+exit 0. The commits after it change only text: the README, the review
+tables, design note title lines and the reason of one project row of
+signoff/pending. Its `make test` took 4,400 s (73 minutes) of wall
 time, over the 60 minute ceiling (signoff/pending, ci-wall-time). The column
 configuration passed DRC and PEX, with its LVS and strike row open. For the
 macro 17 of 23 specification items passed, and every failing item is on the
