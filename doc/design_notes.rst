@@ -710,7 +710,32 @@ flips at typical, slow_cold, fast_hot, sf_cold and fs_hot, against 0, 0, 0,
 that found the flag still set or came late. With only the supply side grown,
 slow_cold still missed 2 (ground-side 30 fC flips with the flag set from the
 strike before) and fs_hot and sf_cold kept their 2 and 4 (`signoff sim`,
-strike, one corner a run, on the tree of commit "Column configuration in
-CI"). Both capacitors stay at 0.8 um in the schematic, so the drawn column
+strike, one corner a run, with only XCSG changed in a working copy: both
+sides on commit "Solver grid over each read", the supply side alone on
+commit "README and pictures of the compact bit cell"). Both capacitors stay at 0.8 um in the schematic, so the drawn column
 matches it only with the larger size. The step is to be set again for the
 extracted rails, which carry more capacitance than the estimates.
+
+4.22 Hold SNM with the cell on its sensors, not landed
+------------------------------------------------------
+A hold SNM bench with the measured cell in a column on bics_vdd and
+bics_vss was tried outside the project, with the trip bench's pinned release
+to find the hold point. The hold point came out as expected (fast_hot,
+1.08 V, -40 C: VDDV 0.994 V, VSSV 0.084 V, SETN high, SETP low). The
+butterfly's forcing current then flowed into the shared rails, which lifted
+VSSV to 0.32 V and sagged VDDV to 0.72 V during the sweep and gave about
+430 mV at 125 C, more than half the rail span. At -40 C sweep points that
+restarted from a fresh operating point found the other 15 cells with their
+data lost. Returning the forcing current to the rails diverged. The bench
+needs a forcing that stays off the shared rails, so hold_snm is still taken
+on the 150 mV stand-in (signoff/pending, hold-snm-sensors).
+
+4.23 Stability bench with real cells as the rail load, not landed
+-----------------------------------------------------------------
+The stability bench's resistor loads were replaced by 16 bit cells on each
+rail, outside the project. At typical the AC operating point put every cell
+at mid-rail, drawing 1.8 uA on each rail with both sensors tripped, and
+neither nodesets nor noopiter moved it. An AC analysis takes no pinned
+release, so the leakage for the largest-leakage case must come from a
+separate DC solution of a holding column (signoff/pending,
+stability-max-leakage).
