@@ -19,7 +19,8 @@ VA2    a2s    0  pwl(0n 0 24n 0 24.1n {vdd} 34n {vdd} 34.1n 0 44n 0 44.1n {vdd} 
 VA3    a3s    0  pwl(0n 0 24n 0 24.1n {vdd} 34n {vdd} 34.1n 0 44n 0 44.1n {vdd} 54n {vdd} 54.1n 0 64n 0 64.1n {vdd} 84n {vdd} 84.1n 0)
 VD     ds     0  pwl(0n 0 14n 0 14.1n {vdd} 24n {vdd} 24.1n 0 64n 0 64.1n {vdd})
 VREADY readys 0  {vdd}
-VBYP   byps   0  {vdd}
+VBYPS  bypss  0  0
+VPD    pds    0  0
 VARM   arms   0  {vdd}
 VCLR   clrs   0  0
 VPDREF pdrefs 0  0
@@ -34,6 +35,8 @@ XBA3   a3     a3s    vdd 0 sg13g2_buf_1
 XBD    d      ds     vdd 0 sg13g2_buf_1
 XBRDY  ready  readys vdd 0 sg13g2_buf_1
 XBPDR  pdref  pdrefs vdd 0 sg13g2_buf_1
+XBBYPS byps   bypss  vdd 0 sg13g2_buf_1
+XBPD   pd     pds    vdd 0 sg13g2_buf_1
 XBCLR  clr    clrs   vdd 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
@@ -53,16 +56,16 @@ XWEINV  we wenq vdd 0       sg13g2_inv_1
 * ----------------------------------------------------------------------------
 * Timing, decoder and column
 * ----------------------------------------------------------------------------
-XTIMING clki ce we pchb wlen sae wep vdd 0 timing
+XTIMING clki ce we pd byps byp pchb wlen sae wep hold bypr pdl vdd 0 timing
 XROWDEC aq0 aq1 aq2 aq3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
 + wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
 XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
 + wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pchb sae wep dq q byp bypb arm clr flag vbn vbp vdd 0 column
++ pchb sae wep dq q byp bypb hold arm clr flag vbn vbp vdd 0 column
 
-* bypass closed for the access, as the sequencer drives it
-XBBYP  byp    byps   vdd 0 sg13g2_buf_8
-XBBYPB bypb   byps   vdd 0 sg13g2_inv_8
+* bypass and hold as in the macro, the sequencer ready
+XBBYP  byp    bypr   vdd 0 sg13g2_buf_8
+XBBYPB bypb   bypr   vdd 0 sg13g2_inv_8
 XBARM  arm    arms   vdd 0 sg13g2_buf_4
 
 XREF   pdref vbn vbp vdd 0 reference
@@ -92,7 +95,15 @@ XMLWL12 vdd wl12 vdd 0 sg13_lv_nmos w=7.2u l=0.13u ng=1 ad=2.09p as=2.09p pd=15.
 XMLWL13 vdd wl13 vdd 0 sg13_lv_nmos w=7.2u l=0.13u ng=1 ad=2.09p as=2.09p pd=15.0u ps=15.0u
 XMLWL14 vdd wl14 vdd 0 sg13_lv_nmos w=7.2u l=0.13u ng=1 ad=2.09p as=2.09p pd=15.0u ps=15.0u
 XMLWL15 vdd wl15 vdd 0 sg13_lv_nmos w=7.2u l=0.13u ng=1 ad=2.09p as=2.09p pd=15.0u ps=15.0u
+* est. load: step capacitors and switch gates of 15 more columns on the
+* bypass lines, hold switches and HOLDB inverters on the hold line
+CLBYP  byp  0 150f
+CLBYPB bypb 0 150f
+CLHOLD hold 0 100f
 * est. wire: control lines and wordlines across 16 columns
+CWBYP  byp  0 10f
+CWBYPB bypb 0 10f
+CWHOLD hold 0 10f
 CWPCHB pchb 0 10f
 CWSAE  sae  0 10f
 CWWEP  wep  0 10f
@@ -129,7 +140,7 @@ CQLOAD q 0 10f
 .control
 set num_threads=1
 option klu
-save v(vdd) v(clk) v(q)
+save v(vdd) v(clk) v(q) v(hold) v(byp) v(wl0)
 tran 50p 103n
 
 * clock rise to Q, every read
@@ -142,6 +153,22 @@ let read7_ns = -1
 meas tran read7_ns trig v(clk) val=$&half rise=1 td=74n targ v(q) val=$&half rise=1 td=75n
 let read8_ns = -1
 meas tran read8_ns trig v(clk) val=$&half rise=1 td=84n targ v(q) val=$&half fall=1 td=85n
+
+* hold, bypass and wordline edges of the read at 35 ns, for the strike bench
+meas tran t_hold_on when v(hold)=$&half rise=1 td=35n
+meas tran t_byp_on when v(byp)=$&half rise=1 td=35n
+meas tran t_wl_on when v(wl0)=$&half rise=1 td=35n
+meas tran t_wl_off when v(wl0)=$&half fall=1 td=35n
+meas tran t_hold_off when v(hold)=$&half fall=1 td=35n
+meas tran t_byp_off when v(byp)=$&half fall=1 td=35n
+meas tran t_edge when v(clk)=$&half rise=1 td=34n
+let e_hold_on = (t_hold_on - t_edge)*1e9
+let e_byp_on = (t_byp_on - t_edge)*1e9
+let e_wl_on = (t_wl_on - t_edge)*1e9
+let e_wl_off = (t_wl_off - t_edge)*1e9
+let e_hold_off = (t_hold_off - t_edge)*1e9
+let e_byp_off = (t_byp_off - t_edge)*1e9
+echo "edges after the clock (ns): hold $&e_hold_on, bypass $&e_byp_on, wordline $&e_wl_on; wordline off $&e_wl_off, hold off $&e_hold_off, bypass open $&e_byp_off"
 
 * data just before the next edge
 meas tran q3 find v(q) at=44.5n

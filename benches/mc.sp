@@ -26,7 +26,9 @@ XBD    d      ds     vdd 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Two of the decoder's own wordline drivers; kit buffers stand in for the
 * predecode lines to keep the run short.
-XTIMING clk ce we pchb wlen sae wep vdd 0 timing
+* The sequencer is held not ready (BYPS high), so the bypass stays closed,
+* as for every access, and the wordline never waits for it.
+XTIMING clk ce we lo ces byp pchb wlen sae wep hold bypr pdl vdd 0 timing
 XBPH   ph     ces    vdd 0 sg13g2_buf_1
 XWLA   wlen   sela   ph   wla  vdd 0 wldriver
 XWLB   wlen   selb   ph   wlb  vdd 0 wldriver
@@ -40,10 +42,11 @@ XPRE   pchb bl blb vdd       precharge
 XWRITE wep d bl blb vdd 0    wdriver
 XSENSE bl blb sae q vdd 0    senseamp
 * rails through both sensors, bypass closed as in every access
-XSVDD  vddv byp bypb setn vbn vbp vdd 0 bics_vdd
-XSVSS  vssv byp bypb setp vbn vbp vdd 0 bics_vss
+XSVDD  vddv byp bypb hold holdb setn vbn vbp vdd 0 bics_vdd
+XSVSS  vssv byp bypb hold holdb setp vbn vbp vdd 0 bics_vss
+XHINV  holdb hold vdd 0 sg13g2_inv_1
 XREF   lo   vbn vbp vdd 0 reference
-XBBYP  byp  ces  vdd 0 sg13g2_buf_4
+XBBYP  byp  bypr vdd 0 sg13g2_buf_4
 XBBYPB bypb lo   vdd 0 sg13g2_buf_4
 VLO    lo   0    0
 * est. wire: bias nets across the macro and rail straps

@@ -11,8 +11,8 @@ XREF 0 vbn vbp vdd 0 reference
 CVBN vbn 0 1p
 CVBP vbp 0 1p
 
-* supply-side sensor, bypass open
-XSD vddv 0 vdd setn vbn vbp vdd 0 gfd gmd bics_vdd_loop
+* supply-side sensor, bypass open, hold switch closed
+XSD vddv 0 vdd 0 vdd setn vbn vbp vdd 0 gfd gmd bics_vdd_loop
 VID gmd gfd dc 0 ac {1-inj}
 IID 0 gfd dc 0 ac {inj}
 * est. column load on the rail: storage nodes, straps and well, and the
@@ -20,14 +20,14 @@ IID 0 gfd dc 0 ac {inj}
 CRD vddv 0 {crail}
 RRD vddv 0 {(vdd-0.12)/ileak}
 
-* ground-side sensor, bypass open
-XSS vssv 0 vdd setp vbn vbp vdd 0 gfs gms bics_vss_loop
+* ground-side sensor, bypass open, hold switch closed
+XSS vssv 0 vdd 0 vdd setp vbn vbp vdd 0 gfs gms bics_vss_loop
 
 * a second sensor pair on the same bias nets, with its bypass closed as in
 * an accessed column; instantiating the cells also brings in the loop-open
 * subcircuits above
-XPD vddp vdd 0 setnp vbn vbp vdd 0 bics_vdd
-XPS vssp vdd 0 setpp vbn vbp vdd 0 bics_vss
+XPD vddp vdd 0 0 vdd setnp vbn vbp vdd 0 bics_vdd
+XPS vssp vdd 0 0 vdd setpp vbn vbp vdd 0 bics_vss
 VIS gms gfs dc 0 ac {1-inj}
 IIS 0 gfs dc 0 ac {inj}
 CRS vssv 0 {crail}

@@ -1,16 +1,17 @@
 * ============================================================================
 * bics_vdd.spice     supply-side rail current sensor
 * ============================================================================
-.subckt bics_vdd VDDV BYP BYPB SETN VBN VBP VDD VSS
-X0     VDDV   BYP    BYPB   SETN   VBN    VBP    VDD    VSS    G      G      bics_vdd_loop
+.subckt bics_vdd VDDV BYP BYPB HOLD HOLDB SETN VBN VBP VDD VSS
+X0     VDDV   BYP    BYPB   HOLD   HOLDB  SETN   VBN    VBP    VDD    VSS    G      G      bics_vdd_loop
 .ends bics_vdd
 
 * ----------------------------------------------------------------------------
 * Sensor with the follower loop open
 * ----------------------------------------------------------------------------
-* GF is the follower output, GM the gate of the mirror devices. The sensor
-* ties them; the stability bench breaks the loop between them.
-.subckt bics_vdd_loop VDDV BYP BYPB SETN VBN VBP VDD VSS GF GM
+* GF is the follower output behind the hold switch, GM the gate of the mirror
+* devices. The sensor ties them; the stability bench breaks the loop between
+* them.
+.subckt bics_vdd_loop VDDV BYP BYPB HOLD HOLDB SETN VBN VBP VDD VSS GF GM
 
 * ----------------------------------------------------------------------------
 * Level-shifted mirror input
@@ -18,12 +19,22 @@ X0     VDDV   BYP    BYPB   SETN   VBN    VBP    VDD    VSS    G      G      bic
 * MP1 feeds the rail. The replica, in its own well on VDDV, carries the
 * bleed at 1/16 of MP1's current density and sits one V_SG below the rail,
 * so the rail holds n Vt ln(16) below VDD. Its gate capacitance to the rail
-* makes GF follow a fast dip.
+* makes GR follow a fast dip.
 XMP1   VDDV   GM     VDD    VDD    sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMPR   GF     GF     VDDV   VDDV   sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.32p as=3.48p pd=1.16u ps=9.74u
+XMPR   GR     GR     VDDV   VDDV   sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.32p as=3.48p pd=1.16u ps=9.74u
 
 * bleed, a quarter of a bias unit
-XMBL   GF     VBN    VSS    VSS    sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMBL   GR     VBN    VSS    VSS    sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+* ----------------------------------------------------------------------------
+* Mirror gate hold
+* ----------------------------------------------------------------------------
+* HOLD opens the switch before the bypass moves, so a detection under way at
+* an access edge or PD entry runs on with the mirror gate where the strike
+* left it. Equal n and p widths cancel most of the switch's charge kick.
+* R_on is about 2 kOhm at slow_cold against about 20 fF of mirror gate.
+XMHN   GR     HOLDB  GF     VSS    sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMHP   GR     HOLD   GF     VDD    sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * ----------------------------------------------------------------------------
 * Mirror onto X and trip inverter
@@ -56,5 +67,5 @@ XMPC   VDD    VDD    VDDV   VDD    sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as
 * BYP falls as the bypass opens and takes part of the hold drop off the
 * rail and its gate at once; it also cancels the switch's own gate kick.
 XCSV   BYP    VDDV   cap_cmim w=2u l=2u
-XCSG   BYP    GF     cap_cmim w=0.8u l=0.8u
+XCSG   BYP    GR     cap_cmim w=0.8u l=0.8u
 .ends bics_vdd_loop

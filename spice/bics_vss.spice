@@ -1,28 +1,38 @@
 * ============================================================================
 * bics_vss.spice     ground-side rail current sensor
 * ============================================================================
-.subckt bics_vss VSSV BYP BYPB SETP VBN VBP VDD VSS
-X0     VSSV   BYP    BYPB   SETP   VBN    VBP    VDD    VSS    G      G      bics_vss_loop
+.subckt bics_vss VSSV BYP BYPB HOLD HOLDB SETP VBN VBP VDD VSS
+X0     VSSV   BYP    BYPB   HOLD   HOLDB  SETP   VBN    VBP    VDD    VSS    G      G      bics_vss_loop
 .ends bics_vss
 
 * ----------------------------------------------------------------------------
 * Sensor with the follower loop open
 * ----------------------------------------------------------------------------
-* GF is the follower output, GM the gate of the mirror devices. The sensor
-* ties them; the stability bench breaks the loop between them.
-.subckt bics_vss_loop VSSV BYP BYPB SETP VBN VBP VDD VSS GF GM
+* GF is the follower output behind the hold switch, GM the gate of the mirror
+* devices. The sensor ties them; the stability bench breaks the loop between
+* them.
+.subckt bics_vss_loop VSSV BYP BYPB HOLD HOLDB SETP VBN VBP VDD VSS GF GM
 
 * ----------------------------------------------------------------------------
 * Level-shifted mirror input
 * ----------------------------------------------------------------------------
 * Mirror image of bics_vdd. MN1 drains the rail to VSS, the replica sits
-* one V_GS above the rail and sets GF. The replica shares the substrate, so
+* one V_GS above the rail and sets GR. The replica shares the substrate, so
 * its body effect is part of the sizing.
 XMN1   VSSV   GM     VSS    VSS    sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMNR   GF     GF     VSSV   VSS    sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.32p as=3.48p pd=1.16u ps=9.74u
+XMNR   GR     GR     VSSV   VSS    sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.32p as=3.48p pd=1.16u ps=9.74u
 
 * bleed, a quarter of a bias unit
-XMBL   GF     VBP    VDD    VDD    sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMBL   GR     VBP    VDD    VDD    sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+* ----------------------------------------------------------------------------
+* Mirror gate hold
+* ----------------------------------------------------------------------------
+* As in bics_vdd, wider for the cascode's gate on GM (about 50 fF). The
+* coupling capacitor stays on the replica side, so the rail's fall at the
+* bypass close does not reach a held gate.
+XMHN   GR     HOLDB  GF     VSS    sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMHP   GR     HOLD   GF     VDD    sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * ----------------------------------------------------------------------------
 * Mirror onto X and trip inverter
@@ -51,11 +61,11 @@ XMNBY  VSSV   BYP    VSS    VSS    sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.
 XMNC   VSS    VSS    VSSV   VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * rail coupling
-* The replica's gate sees the substrate, not the rail, so GF follows a fast
+* The replica's gate sees the substrate, not the rail, so GR follows a fast
 * rise of VSSV through this capacitor.
-XCC    VSSV   GF     cap_cmim w=5u l=5u
+XCC    VSSV   GR     cap_cmim w=5u l=5u
 
 * opening step
 XCSV   BYPB   VSSV   cap_cmim w=2u l=2u
-XCSG   BYPB   GF     cap_cmim w=0.8u l=0.8u
+XCSG   BYPB   GR     cap_cmim w=0.8u l=0.8u
 .ends bics_vss_loop

@@ -2,7 +2,7 @@
 * column.spice     one column: cells, periphery, sensors, flag
 * ============================================================================
 .subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13
-+ WL14 WL15 PCHB SAE WEP D Q BYP BYPB ARM CLR FLAG VBN VBP VDD VSS
++ WL14 WL15 PCHB SAE WEP D Q BYP BYPB HOLD ARM CLR FLAG VBN VBP VDD VSS
 
 * ----------------------------------------------------------------------------
 * Bit cells
@@ -34,8 +34,12 @@ XSENSE BL BLB SAE Q VDD VSS      senseamp
 * ----------------------------------------------------------------------------
 * Rail sensors and flag
 * ----------------------------------------------------------------------------
-XSVDD  VDDV BYP BYPB SETN VBN VBP VDD VSS  bics_vdd
-XSVSS  VSSV BYP BYPB SETP VBN VBP VDD VSS  bics_vss
+XSVDD  VDDV BYP BYPB HOLD HOLDB SETN VBN VBP VDD VSS  bics_vdd
+XSVSS  VSSV BYP BYPB HOLD HOLDB SETP VBN VBP VDD VSS  bics_vss
+
+* hold complement for the n halves of both hold switches
+XMPHI  HOLDB HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMNHI  HOLDB HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XFLAG  SETN SETP ARM CLR FLAG VDD VSS  flaglatch
 
 * ----------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 * ============================================================================
-* flaglatch.spice     set-dominant upset flag latch, edge clear
+* flaglatch.spice     set-dominant upset flag latch
 * ============================================================================
 .subckt flaglatch SETN SETP ARM CLR FLAG VDD VSS
 
@@ -16,17 +16,23 @@ XMNS2  SA     SN    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.087p as=0
 XMNS3  SA     SETP  VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
 * ----------------------------------------------------------------------------
-* Clear pulse on the rising CLR edge
+* Clear: CPB = not(CLR and (CD or not ARM))
 * ----------------------------------------------------------------------------
-* A level clear would erase a set that ends while CLR is still high, so only
-* the first few hundred picoseconds of CLR act on the latch. The long
-* devices of the inverter set the pulse width.
+* While ARM is high only the first few hundred picoseconds of CLR act on the
+* latch, because a level clear would erase a set that ends while CLR is
+* still high. The long devices of the CD inverter set the pulse width. While
+* ARM is low no set can land, so CLR clears at its level: the reset then
+* clears every latch however slowly the supply came up.
+XMPA0  ARMB   ARM   VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMNA0  ARMB   ARM   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.044p as=0.044p pd=0.88u ps=0.88u
 XMPC0  CD     CLR   VDD    VDD  sg13_lv_pmos w=0.15u l=1.5u ng=1 ad=0.044p as=0.044p pd=0.88u ps=0.88u
 XMNC0  CD     CLR   VSS    VSS  sg13_lv_nmos w=0.15u l=1.5u ng=1 ad=0.044p as=0.044p pd=0.88u ps=0.88u
 XMPC1  CPB    CLR   VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMPC2  CPB    CD    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMPC2  CPA    CD    VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMPC3  CPB    ARMB  CPA    VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XMNC1  CPB    CLR   CM     VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XMNC2  CM     CD    VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMNC3  CM     ARMB  VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
 * ----------------------------------------------------------------------------
 * NAND latch: Q = nand(SB, N1), N1 = nand(Q, CPB)

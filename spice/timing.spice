@@ -1,7 +1,7 @@
 * ============================================================================
 * timing.spice     access timing with replica bitline
 * ============================================================================
-.subckt timing CLK CE WE PCHB WLEN SAE WEP VDD VSS
+.subckt timing CLK CE WE PD BYPS BYP PCHB WLEN SAE WEP HOLD BYPR PDL VDD VSS
 
 * ----------------------------------------------------------------------------
 * Address settle delay
@@ -44,6 +44,72 @@ XMPWEB      WEB    WE     VDD    VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p 
 XMNWEB      WEB    WE     VSS    VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u
 
 * ----------------------------------------------------------------------------
+* Power-down delay
+* ----------------------------------------------------------------------------
+* PDL follows PD's rise after 4 to 7 ns and its fall at once. The sequencer
+* sees PDL, so ARM falls and PDREF rises only after a detection under way at
+* PD entry has set its latch. One stage is slowed by a long nMOS, the next
+* by a long pMOS, so the sf and fs corners stay near typical.
+XMPP1       PN1    PD     VDD    VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMNP1       PN1    PD     VSS    VSS sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.044p as=0.044p pd=0.88u ps=0.88u
+XCP1        PN1    VSS    cap_cmim w=2.8u l=2.8u
+XMPP2       PN2    PN1    VDD    VDD sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.044p as=0.044p pd=0.88u ps=0.88u
+XMNP2       PN2    PN1    VSS    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XCP2        PN2    VSS    cap_cmim w=2.8u l=2.8u
+XMPP3       PDLB   PN2    VDD    VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMNP3       PDLB   PN2    VSS    VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u
+XMPP4       PDL    PDLB   VDD    VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMNP4       PDL    PDLB   VSS    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+
+* ----------------------------------------------------------------------------
+* Hold pulse
+* ----------------------------------------------------------------------------
+* HOLD = CE.CLK.PDLB + PD.PDLB: from the registered CE to the falling clock
+* edge of an access, and from PD for the power-down delay. PDLB ends an
+* access window at PD entry, because CLK stays high in power-down.
+XMPAC1      ACCB   CE     VDD    VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMPAC2      ACCB   CLK    VDD    VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMPAC3      ACCB   PDLB   VDD    VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMNAC1      ACCB   CE     ACS1   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMNAC2      ACS1   CLK    ACS2   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMNAC3      ACS2   PDLB   VSS    VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMPPH1      PDHB   PD     VDD    VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMPPH2      PDHB   PDLB   VDD    VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMNPH1      PDHB   PD     PHS    VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u
+XMNPH2      PHS    PDLB   VSS    VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u
+XMPHO1      HOLDI  ACCB   VDD    VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMPHO2      HOLDI  PDHB   VDD    VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMNHO1      HOLDI  ACCB   HOS    VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMNHO2      HOS    PDHB   VSS    VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMPHN       HOLDN  HOLDI  VDD    VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.290p as=0.290p pd=2.58u ps=2.58u
+XMNHN       HOLDN  HOLDI  VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* 16 columns of hold switches and HOLDB inverters, about 100 fF
+XMPHD       HOLD   HOLDN  VDD    VDD sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.160p as=1.160p pd=8.58u ps=8.58u
+XMNHD       HOLD   HOLDN  VSS    VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.580p as=0.580p pd=4.58u ps=4.58u
+
+* ----------------------------------------------------------------------------
+* Bypass request
+* ----------------------------------------------------------------------------
+* BYPR = HOLDI + PDL + BYPS. With the line buffers the bypass moves six
+* stages behind HOLDI and the hold line two, so the bypass closes after the
+* hold is raised and opens after it ends. BYPS holds the bypass
+* closed while the sequencer is not ready, PDL from the end of the hold
+* until the sequencer has taken power-down.
+XMPBR1      BRA    HOLDI  VDD    VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.261p as=0.261p pd=2.38u ps=2.38u
+XMPBR2      BRB    PDL    BRA    VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.261p as=0.261p pd=2.38u ps=2.38u
+XMPBR3      BRN    BYPS   BRB    VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.261p as=0.261p pd=2.38u ps=2.38u
+XMNBR1      BRN    HOLDI  VSS    VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u
+XMNBR2      BRN    PDL    VSS    VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u
+XMNBR3      BRN    BYPS   VSS    VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u
+* the long pair keeps the close 0.5 ns after the edge at fast_hot
+XMPBD1      BRD1   BRN    VDD    VDD sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMNBD1      BRD1   BRN    VSS    VSS sg13_lv_nmos w=0.15u l=0.25u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u
+XMPBD2      BRD2   BRD1   VDD    VDD sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMNBD2      BRD2   BRD1   VSS    VSS sg13_lv_nmos w=0.15u l=0.25u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u
+XMPBD3      BYPR   BRD2   VDD    VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+XMNBD3      BYPR   BRD2   VSS    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+
+* ----------------------------------------------------------------------------
 * Precharge release
 * ----------------------------------------------------------------------------
 * Precharge is off from the access edge until CLKD falls, so the wordline
@@ -65,12 +131,16 @@ XMNPC4      PCHB   PCXB   VSS    VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p 
 * ----------------------------------------------------------------------------
 * Wordline window
 * ----------------------------------------------------------------------------
+* BYP is taken back from the line, so no wordline rises before the bypass
+* of every column is closed. At the fast corners the wordline waits for it.
 XMPRW1      RWLN   CE     VDD    VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u
 XMPRW2      RWLN   CLK    VDD    VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u
 XMPRW3      RWLN   CLKD   VDD    VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u
-XMNRW3      RWLN   CLKD   RWS1   VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
-XMNRW2      RWS1   CLK    RWS2   VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
-XMNRW1      RWS2   CE     VSS    VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XMPRW4      RWLN   BYP    VDD    VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u
+XMNRW4      RWLN   BYP    RWS0   VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.580p as=0.580p pd=4.58u ps=4.58u
+XMNRW3      RWS0   CLKD   RWS1   VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.580p as=0.580p pd=4.58u ps=4.58u
+XMNRW2      RWS1   CLK    RWS2   VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.580p as=0.580p pd=4.58u ps=4.58u
+XMNRW1      RWS2   CE     VSS    VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.580p as=0.580p pd=4.58u ps=4.58u
 XMPRW       RWL    RWLN   VDD    VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 XMNRW       RWL    RWLN   VSS    VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 
