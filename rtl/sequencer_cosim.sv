@@ -9,7 +9,6 @@
 module sequencer_cosim (
     input  logic        CLK,
     input  logic        RSTN,
-    input  logic        CEN,
     input  logic        PD,
     input  logic [0:15] FLAG,
     input  logic [0:15] ECLR,
@@ -36,7 +35,6 @@ module sequencer_cosim (
     sequencer core (
         .clk   (CLK),
         .rstn  (RSTN),
-        .cen   (CEN),
         .pd    (PD),
         .flag  (flag),
         .eclr  (eclr),
