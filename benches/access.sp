@@ -61,11 +61,10 @@ XROWDEC aq0 aq1 aq2 aq3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
 + wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
 XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
 + wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pchb sae wep dq q byp bypb hold arm clr flag vbn vbp vdd 0 column
++ pchb sae wep dq q byp hold arm clr flag vbn vbp vdd 0 column
 
 * bypass and hold as in the macro, the sequencer ready
 XBBYP  byp    bypr   vdd 0 sg13g2_buf_8
-XBBYPB bypb   bypr   vdd 0 sg13g2_inv_8
 XBARM  arm    arms   vdd 0 sg13g2_buf_4
 
 XREF   pdref vbn vbp vdd 0 reference
@@ -95,14 +94,12 @@ XMLWL12 vdd wl12 vdd 0 sg13_lv_nmos w=7.2u l=0.13u ng=1 ad=2.09p as=2.09p pd=15.
 XMLWL13 vdd wl13 vdd 0 sg13_lv_nmos w=7.2u l=0.13u ng=1 ad=2.09p as=2.09p pd=15.0u ps=15.0u
 XMLWL14 vdd wl14 vdd 0 sg13_lv_nmos w=7.2u l=0.13u ng=1 ad=2.09p as=2.09p pd=15.0u ps=15.0u
 XMLWL15 vdd wl15 vdd 0 sg13_lv_nmos w=7.2u l=0.13u ng=1 ad=2.09p as=2.09p pd=15.0u ps=15.0u
-* est. load: step capacitors and switch gates of 15 more columns on the
-* bypass lines, hold switches and HOLDB inverters on the hold line
-CLBYP  byp  0 150f
-CLBYPB bypb 0 150f
+* est. load: the local bypass drivers of 15 more columns on the bypass line,
+* their hold switches and HOLDB inverters on the hold line
+CLBYP  byp  0 40f
 CLHOLD hold 0 100f
 * est. wire: control lines and wordlines across 16 columns
 CWBYP  byp  0 10f
-CWBYPB bypb 0 10f
 CWHOLD hold 0 10f
 CWPCHB pchb 0 10f
 CWSAE  sae  0 10f

@@ -10,7 +10,7 @@ VDD    vdd    0 {vdd}
 VBENCH vbench 0 {vdd}
 
 XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pchb sae wep d q byp bypb hold arm clr flag vbn vbp vdd 0 column
++ pchb sae wep d q byp hold arm clr flag vbn vbp vdd 0 column
 XREF pdref vbn vbp vdd 0 reference
 
 * est. wire: bias nets across the macro

@@ -8,7 +8,7 @@
 VDD    vdd    0 {vdd}
 VBENCH vbench 0 {vdd}
 XCOL lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo lo q byp bypb hold arm clr flag vbn vbp vdd 0 column
++ lo lo lo lo q byp hold arm clr flag vbn vbp vdd 0 column
 XREF lo vbn vbp vdd 0 reference
 * est. wire: bias nets across the macro
 CVBN vbn 0 1p
@@ -24,11 +24,9 @@ VLO lo 0 0
 * ----------------------------------------------------------------------------
 * holding with the bypass open and ARM high
 VBYP  byp0  0 0
-VBYPB bypb0 0 {vdd}
 VARM  arm0  0 {vdd}
 VCLR  clr0  0 0
 XBBYP  byp  byp0  vbench 0 sg13g2_buf_4
-XBBYPB bypb bypb0 vbench 0 sg13g2_buf_4
 XBHOLD hold lo    vbench 0 sg13g2_buf_4
 XBARM  arm  arm0  vbench 0 sg13g2_buf_1
 XBCLR  clr  clr0  vbench 0 sg13g2_buf_1

@@ -68,7 +68,6 @@ XSEQ CLKI RSTN PDL FLAG0 FLAG1 FLAG2 FLAG3 FLAG4 FLAG5 FLAG6 FLAG7 FLAG8
 
 * bypass and arm fan out to 16 columns
 XBYPBUF  BYP  BYPR VDD VSS sg13g2_buf_8
-XBYPINV  BYPB BYPR VDD VSS sg13g2_inv_8
 XARMBUF  ARM  ARMS VDD VSS sg13g2_buf_4
 
 * ----------------------------------------------------------------------------
@@ -80,37 +79,37 @@ XREF PDREF VBN VBP VDD VSS reference
 * Columns
 * ----------------------------------------------------------------------------
 XCOL0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB SAE WEP DQ0 Q0 BYP BYPB HOLD ARM CLR0 FLAG0 VBN VBP VDD VSS column
++ PCHB SAE WEP DQ0 Q0 BYP HOLD ARM CLR0 FLAG0 VBN VBP VDD VSS column
 XCOL1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB SAE WEP DQ1 Q1 BYP BYPB HOLD ARM CLR1 FLAG1 VBN VBP VDD VSS column
++ PCHB SAE WEP DQ1 Q1 BYP HOLD ARM CLR1 FLAG1 VBN VBP VDD VSS column
 XCOL2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB SAE WEP DQ2 Q2 BYP BYPB HOLD ARM CLR2 FLAG2 VBN VBP VDD VSS column
++ PCHB SAE WEP DQ2 Q2 BYP HOLD ARM CLR2 FLAG2 VBN VBP VDD VSS column
 XCOL3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB SAE WEP DQ3 Q3 BYP BYPB HOLD ARM CLR3 FLAG3 VBN VBP VDD VSS column
++ PCHB SAE WEP DQ3 Q3 BYP HOLD ARM CLR3 FLAG3 VBN VBP VDD VSS column
 XCOL4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB SAE WEP DQ4 Q4 BYP BYPB HOLD ARM CLR4 FLAG4 VBN VBP VDD VSS column
++ PCHB SAE WEP DQ4 Q4 BYP HOLD ARM CLR4 FLAG4 VBN VBP VDD VSS column
 XCOL5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB SAE WEP DQ5 Q5 BYP BYPB HOLD ARM CLR5 FLAG5 VBN VBP VDD VSS column
++ PCHB SAE WEP DQ5 Q5 BYP HOLD ARM CLR5 FLAG5 VBN VBP VDD VSS column
 XCOL6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB SAE WEP DQ6 Q6 BYP BYPB HOLD ARM CLR6 FLAG6 VBN VBP VDD VSS column
++ PCHB SAE WEP DQ6 Q6 BYP HOLD ARM CLR6 FLAG6 VBN VBP VDD VSS column
 XCOL7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB SAE WEP DQ7 Q7 BYP BYPB HOLD ARM CLR7 FLAG7 VBN VBP VDD VSS column
++ PCHB SAE WEP DQ7 Q7 BYP HOLD ARM CLR7 FLAG7 VBN VBP VDD VSS column
 XCOL8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB SAE WEP DQ8 Q8 BYP BYPB HOLD ARM CLR8 FLAG8 VBN VBP VDD VSS column
++ PCHB SAE WEP DQ8 Q8 BYP HOLD ARM CLR8 FLAG8 VBN VBP VDD VSS column
 XCOL9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB SAE WEP DQ9 Q9 BYP BYPB HOLD ARM CLR9 FLAG9 VBN VBP VDD VSS column
++ PCHB SAE WEP DQ9 Q9 BYP HOLD ARM CLR9 FLAG9 VBN VBP VDD VSS column
 XCOL10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB SAE WEP DQ10 Q10 BYP BYPB HOLD ARM CLR10 FLAG10 VBN VBP VDD VSS column
++ PCHB SAE WEP DQ10 Q10 BYP HOLD ARM CLR10 FLAG10 VBN VBP VDD VSS column
 XCOL11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB SAE WEP DQ11 Q11 BYP BYPB HOLD ARM CLR11 FLAG11 VBN VBP VDD VSS column
++ PCHB SAE WEP DQ11 Q11 BYP HOLD ARM CLR11 FLAG11 VBN VBP VDD VSS column
 XCOL12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB SAE WEP DQ12 Q12 BYP BYPB HOLD ARM CLR12 FLAG12 VBN VBP VDD VSS column
++ PCHB SAE WEP DQ12 Q12 BYP HOLD ARM CLR12 FLAG12 VBN VBP VDD VSS column
 XCOL13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB SAE WEP DQ13 Q13 BYP BYPB HOLD ARM CLR13 FLAG13 VBN VBP VDD VSS column
++ PCHB SAE WEP DQ13 Q13 BYP HOLD ARM CLR13 FLAG13 VBN VBP VDD VSS column
 XCOL14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB SAE WEP DQ14 Q14 BYP BYPB HOLD ARM CLR14 FLAG14 VBN VBP VDD VSS column
++ PCHB SAE WEP DQ14 Q14 BYP HOLD ARM CLR14 FLAG14 VBN VBP VDD VSS column
 XCOL15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB SAE WEP DQ15 Q15 BYP BYPB HOLD ARM CLR15 FLAG15 VBN VBP VDD VSS column
++ PCHB SAE WEP DQ15 Q15 BYP HOLD ARM CLR15 FLAG15 VBN VBP VDD VSS column
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -120,7 +119,6 @@ CWPCHB   PCHB   VSS 10f
 CWSAE    SAE    VSS 10f
 CWWEP    WEP    VSS 10f
 CWBYP    BYP    VSS 10f
-CWBYPB   BYPB   VSS 10f
 CWHOLD   HOLD   VSS 10f
 CWARM    ARM    VSS 10f
 CWVBN    VBN    VSS 10f

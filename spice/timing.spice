@@ -102,10 +102,10 @@ XMNBR1      BRN    HOLDI  VSS    VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.043p
 XMNBR2      BRN    PDL    VSS    VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u
 XMNBR3      BRN    BYPS   VSS    VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u
 * the long pair keeps the close 0.5 ns after the edge at fast_hot
-XMPBD1      BRD1   BRN    VDD    VDD sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMNBD1      BRD1   BRN    VSS    VSS sg13_lv_nmos w=0.15u l=0.25u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u
-XMPBD2      BRD2   BRD1   VDD    VDD sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMNBD2      BRD2   BRD1   VSS    VSS sg13_lv_nmos w=0.15u l=0.25u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u
+XMPBD1      BRD1   BRN    VDD    VDD sg13_lv_pmos w=0.3u l=0.45u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMNBD1      BRD1   BRN    VSS    VSS sg13_lv_nmos w=0.15u l=0.45u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u
+XMPBD2      BRD2   BRD1   VDD    VDD sg13_lv_pmos w=0.3u l=0.45u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMNBD2      BRD2   BRD1   VSS    VSS sg13_lv_nmos w=0.15u l=0.45u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u
 XMPBD3      BYPR   BRD2   VDD    VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XMNBD3      BYPR   BRD2   VSS    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
