@@ -10,7 +10,7 @@ VDD    vdd    0 {vdd}
 VBENCH vbench 0 {vdd}
 
 XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pchb sae wep d q byp hold arm clr flag vbn vbp vdd 0 column
++ pchb sae wep d q byp bypb arm clr flag vbn vbp vdd 0 column
 XREF pdref vbn vbp vdd 0 reference
 
 * est. wire: bias nets across the macro
@@ -56,13 +56,11 @@ VBYP  byp0   0 PWL(0 {vdd})
 VBYPB bypb0  0 PWL(0 0)
 VARM  arm0   0 PWL(0 0)
 VCLR  clr0   0 PWL(0 0)
-VHOLD hold0  0 PWL(0 0)
 VPD   pdref0 0 PWL(0 0)
 XBBYP  byp   byp0   vbench 0 sg13g2_buf_4
 XBBYPB bypb  bypb0  vbench 0 sg13g2_buf_4
 XBARM  arm   arm0   vbench 0 sg13g2_buf_1
 XBCLR  clr   clr0   vbench 0 sg13g2_buf_1
-XBHOLD hold  hold0  vbench 0 sg13g2_buf_4
 XBPD   pdref pdref0 vbench 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
@@ -74,7 +72,6 @@ XBPD   pdref pdref0 vbench 0 sg13g2_buf_1
 * VSS), 1 and 3 hit them storing 0 (p-diffusion from VDD), -1 none. Every
 * cell of a run stores st.
 .param st=1 copies=1
-.param th_on=0.38n tc_on=0.73n th_off=5.40n tc_off=5.77n ph_on=0.3n pc_on=0.6n ph_off=5.3n
 .param ts0=1 qs0=0 ms0=-1
 .param ts1=1 qs1=0 ms1=-1
 .param ts2=1 qs2=0 ms2=-1
@@ -91,70 +88,70 @@ XBPD   pdref pdref0 vbench 0 sg13g2_buf_1
 .param ts13=1 qs13=0 ms13=-1
 .param ts14=1 qs14=0 ms14=-1
 .param ts15=1 qs15=0 ms15=-1
-BSQN0  xcol.xc0.q    0             I={(abs(ms0-0) < 0.5 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
-BSQP0  vdd           xcol.xc0.q    I={(abs(ms0-1) < 0.5 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
-BSBN0  xcol.xc0.qb   0             I={(abs(ms0-2) < 0.5 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
-BSBP0  vdd           xcol.xc0.qb   I={(abs(ms0-3) < 0.5 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
-BSQN1  xcol.xc1.q    0             I={(abs(ms1-0) < 0.5 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
-BSQP1  vdd           xcol.xc1.q    I={(abs(ms1-1) < 0.5 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
-BSBN1  xcol.xc1.qb   0             I={(abs(ms1-2) < 0.5 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
-BSBP1  vdd           xcol.xc1.qb   I={(abs(ms1-3) < 0.5 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
-BSQN2  xcol.xc2.q    0             I={(abs(ms2-0) < 0.5 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
-BSQP2  vdd           xcol.xc2.q    I={(abs(ms2-1) < 0.5 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
-BSBN2  xcol.xc2.qb   0             I={(abs(ms2-2) < 0.5 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
-BSBP2  vdd           xcol.xc2.qb   I={(abs(ms2-3) < 0.5 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
-BSQN3  xcol.xc3.q    0             I={(abs(ms3-0) < 0.5 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
-BSQP3  vdd           xcol.xc3.q    I={(abs(ms3-1) < 0.5 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
-BSBN3  xcol.xc3.qb   0             I={(abs(ms3-2) < 0.5 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
-BSBP3  vdd           xcol.xc3.qb   I={(abs(ms3-3) < 0.5 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
-BSQN4  xcol.xc4.q    0             I={(abs(ms4-0) < 0.5 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
-BSQP4  vdd           xcol.xc4.q    I={(abs(ms4-1) < 0.5 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
-BSBN4  xcol.xc4.qb   0             I={(abs(ms4-2) < 0.5 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
-BSBP4  vdd           xcol.xc4.qb   I={(abs(ms4-3) < 0.5 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
-BSQN5  xcol.xc5.q    0             I={(abs(ms5-0) < 0.5 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
-BSQP5  vdd           xcol.xc5.q    I={(abs(ms5-1) < 0.5 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
-BSBN5  xcol.xc5.qb   0             I={(abs(ms5-2) < 0.5 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
-BSBP5  vdd           xcol.xc5.qb   I={(abs(ms5-3) < 0.5 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
-BSQN6  xcol.xc6.q    0             I={(abs(ms6-0) < 0.5 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
-BSQP6  vdd           xcol.xc6.q    I={(abs(ms6-1) < 0.5 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
-BSBN6  xcol.xc6.qb   0             I={(abs(ms6-2) < 0.5 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
-BSBP6  vdd           xcol.xc6.qb   I={(abs(ms6-3) < 0.5 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
-BSQN7  xcol.xc7.q    0             I={(abs(ms7-0) < 0.5 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
-BSQP7  vdd           xcol.xc7.q    I={(abs(ms7-1) < 0.5 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
-BSBN7  xcol.xc7.qb   0             I={(abs(ms7-2) < 0.5 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
-BSBP7  vdd           xcol.xc7.qb   I={(abs(ms7-3) < 0.5 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
-BSQN8  xcol.xc8.q    0             I={(abs(ms8-0) < 0.5 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
-BSQP8  vdd           xcol.xc8.q    I={(abs(ms8-1) < 0.5 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
-BSBN8  xcol.xc8.qb   0             I={(abs(ms8-2) < 0.5 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
-BSBP8  vdd           xcol.xc8.qb   I={(abs(ms8-3) < 0.5 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
-BSQN9  xcol.xc9.q    0             I={(abs(ms9-0) < 0.5 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
-BSQP9  vdd           xcol.xc9.q    I={(abs(ms9-1) < 0.5 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
-BSBN9  xcol.xc9.qb   0             I={(abs(ms9-2) < 0.5 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
-BSBP9  vdd           xcol.xc9.qb   I={(abs(ms9-3) < 0.5 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
-BSQN10 xcol.xc10.q   0             I={(abs(ms10-0) < 0.5 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
-BSQP10 vdd           xcol.xc10.q   I={(abs(ms10-1) < 0.5 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
-BSBN10 xcol.xc10.qb  0             I={(abs(ms10-2) < 0.5 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
-BSBP10 vdd           xcol.xc10.qb  I={(abs(ms10-3) < 0.5 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
-BSQN11 xcol.xc11.q   0             I={(abs(ms11-0) < 0.5 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
-BSQP11 vdd           xcol.xc11.q   I={(abs(ms11-1) < 0.5 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
-BSBN11 xcol.xc11.qb  0             I={(abs(ms11-2) < 0.5 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
-BSBP11 vdd           xcol.xc11.qb  I={(abs(ms11-3) < 0.5 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
-BSQN12 xcol.xc12.q   0             I={(abs(ms12-0) < 0.5 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
-BSQP12 vdd           xcol.xc12.q   I={(abs(ms12-1) < 0.5 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
-BSBN12 xcol.xc12.qb  0             I={(abs(ms12-2) < 0.5 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
-BSBP12 vdd           xcol.xc12.qb  I={(abs(ms12-3) < 0.5 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
-BSQN13 xcol.xc13.q   0             I={(abs(ms13-0) < 0.5 ? qs13 : 0)}/150p*(time > ts13 ? exp(-(time-ts13)/200p)-exp(-(time-ts13)/50p) : 0)
-BSQP13 vdd           xcol.xc13.q   I={(abs(ms13-1) < 0.5 ? qs13 : 0)}/150p*(time > ts13 ? exp(-(time-ts13)/200p)-exp(-(time-ts13)/50p) : 0)
-BSBN13 xcol.xc13.qb  0             I={(abs(ms13-2) < 0.5 ? qs13 : 0)}/150p*(time > ts13 ? exp(-(time-ts13)/200p)-exp(-(time-ts13)/50p) : 0)
-BSBP13 vdd           xcol.xc13.qb  I={(abs(ms13-3) < 0.5 ? qs13 : 0)}/150p*(time > ts13 ? exp(-(time-ts13)/200p)-exp(-(time-ts13)/50p) : 0)
-BSQN14 xcol.xc14.q   0             I={(abs(ms14-0) < 0.5 ? qs14 : 0)}/150p*(time > ts14 ? exp(-(time-ts14)/200p)-exp(-(time-ts14)/50p) : 0)
-BSQP14 vdd           xcol.xc14.q   I={(abs(ms14-1) < 0.5 ? qs14 : 0)}/150p*(time > ts14 ? exp(-(time-ts14)/200p)-exp(-(time-ts14)/50p) : 0)
-BSBN14 xcol.xc14.qb  0             I={(abs(ms14-2) < 0.5 ? qs14 : 0)}/150p*(time > ts14 ? exp(-(time-ts14)/200p)-exp(-(time-ts14)/50p) : 0)
-BSBP14 vdd           xcol.xc14.qb  I={(abs(ms14-3) < 0.5 ? qs14 : 0)}/150p*(time > ts14 ? exp(-(time-ts14)/200p)-exp(-(time-ts14)/50p) : 0)
-BSQN15 xcol.xc15.q   0             I={(abs(ms15-0) < 0.5 ? qs15 : 0)}/150p*(time > ts15 ? exp(-(time-ts15)/200p)-exp(-(time-ts15)/50p) : 0)
-BSQP15 vdd           xcol.xc15.q   I={(abs(ms15-1) < 0.5 ? qs15 : 0)}/150p*(time > ts15 ? exp(-(time-ts15)/200p)-exp(-(time-ts15)/50p) : 0)
-BSBN15 xcol.xc15.qb  0             I={(abs(ms15-2) < 0.5 ? qs15 : 0)}/150p*(time > ts15 ? exp(-(time-ts15)/200p)-exp(-(time-ts15)/50p) : 0)
-BSBP15 vdd           xcol.xc15.qb  I={(abs(ms15-3) < 0.5 ? qs15 : 0)}/150p*(time > ts15 ? exp(-(time-ts15)/200p)-exp(-(time-ts15)/50p) : 0)
+BSQN0  xcol.xc0.q    0             I={(ms0==0 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
+BSQP0  vdd           xcol.xc0.q    I={(ms0==1 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
+BSBN0  xcol.xc0.qb   0             I={(ms0==2 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
+BSBP0  vdd           xcol.xc0.qb   I={(ms0==3 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
+BSQN1  xcol.xc1.q    0             I={(ms1==0 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
+BSQP1  vdd           xcol.xc1.q    I={(ms1==1 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
+BSBN1  xcol.xc1.qb   0             I={(ms1==2 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
+BSBP1  vdd           xcol.xc1.qb   I={(ms1==3 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
+BSQN2  xcol.xc2.q    0             I={(ms2==0 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
+BSQP2  vdd           xcol.xc2.q    I={(ms2==1 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
+BSBN2  xcol.xc2.qb   0             I={(ms2==2 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
+BSBP2  vdd           xcol.xc2.qb   I={(ms2==3 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
+BSQN3  xcol.xc3.q    0             I={(ms3==0 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
+BSQP3  vdd           xcol.xc3.q    I={(ms3==1 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
+BSBN3  xcol.xc3.qb   0             I={(ms3==2 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
+BSBP3  vdd           xcol.xc3.qb   I={(ms3==3 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
+BSQN4  xcol.xc4.q    0             I={(ms4==0 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
+BSQP4  vdd           xcol.xc4.q    I={(ms4==1 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
+BSBN4  xcol.xc4.qb   0             I={(ms4==2 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
+BSBP4  vdd           xcol.xc4.qb   I={(ms4==3 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
+BSQN5  xcol.xc5.q    0             I={(ms5==0 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
+BSQP5  vdd           xcol.xc5.q    I={(ms5==1 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
+BSBN5  xcol.xc5.qb   0             I={(ms5==2 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
+BSBP5  vdd           xcol.xc5.qb   I={(ms5==3 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
+BSQN6  xcol.xc6.q    0             I={(ms6==0 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
+BSQP6  vdd           xcol.xc6.q    I={(ms6==1 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
+BSBN6  xcol.xc6.qb   0             I={(ms6==2 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
+BSBP6  vdd           xcol.xc6.qb   I={(ms6==3 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
+BSQN7  xcol.xc7.q    0             I={(ms7==0 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
+BSQP7  vdd           xcol.xc7.q    I={(ms7==1 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
+BSBN7  xcol.xc7.qb   0             I={(ms7==2 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
+BSBP7  vdd           xcol.xc7.qb   I={(ms7==3 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
+BSQN8  xcol.xc8.q    0             I={(ms8==0 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
+BSQP8  vdd           xcol.xc8.q    I={(ms8==1 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
+BSBN8  xcol.xc8.qb   0             I={(ms8==2 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
+BSBP8  vdd           xcol.xc8.qb   I={(ms8==3 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
+BSQN9  xcol.xc9.q    0             I={(ms9==0 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
+BSQP9  vdd           xcol.xc9.q    I={(ms9==1 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
+BSBN9  xcol.xc9.qb   0             I={(ms9==2 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
+BSBP9  vdd           xcol.xc9.qb   I={(ms9==3 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
+BSQN10 xcol.xc10.q   0             I={(ms10==0 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
+BSQP10 vdd           xcol.xc10.q   I={(ms10==1 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
+BSBN10 xcol.xc10.qb  0             I={(ms10==2 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
+BSBP10 vdd           xcol.xc10.qb  I={(ms10==3 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
+BSQN11 xcol.xc11.q   0             I={(ms11==0 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
+BSQP11 vdd           xcol.xc11.q   I={(ms11==1 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
+BSBN11 xcol.xc11.qb  0             I={(ms11==2 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
+BSBP11 vdd           xcol.xc11.qb  I={(ms11==3 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
+BSQN12 xcol.xc12.q   0             I={(ms12==0 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
+BSQP12 vdd           xcol.xc12.q   I={(ms12==1 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
+BSBN12 xcol.xc12.qb  0             I={(ms12==2 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
+BSBP12 vdd           xcol.xc12.qb  I={(ms12==3 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
+BSQN13 xcol.xc13.q   0             I={(ms13==0 ? qs13 : 0)}/150p*(time > ts13 ? exp(-(time-ts13)/200p)-exp(-(time-ts13)/50p) : 0)
+BSQP13 vdd           xcol.xc13.q   I={(ms13==1 ? qs13 : 0)}/150p*(time > ts13 ? exp(-(time-ts13)/200p)-exp(-(time-ts13)/50p) : 0)
+BSBN13 xcol.xc13.qb  0             I={(ms13==2 ? qs13 : 0)}/150p*(time > ts13 ? exp(-(time-ts13)/200p)-exp(-(time-ts13)/50p) : 0)
+BSBP13 vdd           xcol.xc13.qb  I={(ms13==3 ? qs13 : 0)}/150p*(time > ts13 ? exp(-(time-ts13)/200p)-exp(-(time-ts13)/50p) : 0)
+BSQN14 xcol.xc14.q   0             I={(ms14==0 ? qs14 : 0)}/150p*(time > ts14 ? exp(-(time-ts14)/200p)-exp(-(time-ts14)/50p) : 0)
+BSQP14 vdd           xcol.xc14.q   I={(ms14==1 ? qs14 : 0)}/150p*(time > ts14 ? exp(-(time-ts14)/200p)-exp(-(time-ts14)/50p) : 0)
+BSBN14 xcol.xc14.qb  0             I={(ms14==2 ? qs14 : 0)}/150p*(time > ts14 ? exp(-(time-ts14)/200p)-exp(-(time-ts14)/50p) : 0)
+BSBP14 vdd           xcol.xc14.qb  I={(ms14==3 ? qs14 : 0)}/150p*(time > ts14 ? exp(-(time-ts14)/200p)-exp(-(time-ts14)/50p) : 0)
+BSQN15 xcol.xc15.q   0             I={(ms15==0 ? qs15 : 0)}/150p*(time > ts15 ? exp(-(time-ts15)/200p)-exp(-(time-ts15)/50p) : 0)
+BSQP15 vdd           xcol.xc15.q   I={(ms15==1 ? qs15 : 0)}/150p*(time > ts15 ? exp(-(time-ts15)/200p)-exp(-(time-ts15)/50p) : 0)
+BSBN15 xcol.xc15.qb  0             I={(ms15==2 ? qs15 : 0)}/150p*(time > ts15 ? exp(-(time-ts15)/200p)-exp(-(time-ts15)/50p) : 0)
+BSBP15 vdd           xcol.xc15.qb  I={(ms15==3 ? qs15 : 0)}/150p*(time > ts15 ? exp(-(time-ts15)/200p)-exp(-(time-ts15)/50p) : 0)
 
 * stiff-rail copies at the hold point, struck with cells 0 to 12 in the grid
 * runs only, for the charge that each flip draws from each rail; the timing
@@ -164,70 +161,70 @@ VRSS rss 0 0.11
 VRBL rbl 0 {vdd}
 .if (copies == 1)
 XRC0  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN0  xrc0.q        0             I={(abs(ms0-0) < 0.5 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
-BRQP0  vdd           xrc0.q        I={(abs(ms0-1) < 0.5 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
-BRBN0  xrc0.qb       0             I={(abs(ms0-2) < 0.5 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
-BRBP0  vdd           xrc0.qb       I={(abs(ms0-3) < 0.5 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
+BRQN0  xrc0.q        0             I={(ms0==0 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
+BRQP0  vdd           xrc0.q        I={(ms0==1 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
+BRBN0  xrc0.qb       0             I={(ms0==2 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
+BRBP0  vdd           xrc0.qb       I={(ms0==3 ? qs0 : 0)}/150p*(time > ts0 ? exp(-(time-ts0)/200p)-exp(-(time-ts0)/50p) : 0)
 XRC1  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN1  xrc1.q        0             I={(abs(ms1-0) < 0.5 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
-BRQP1  vdd           xrc1.q        I={(abs(ms1-1) < 0.5 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
-BRBN1  xrc1.qb       0             I={(abs(ms1-2) < 0.5 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
-BRBP1  vdd           xrc1.qb       I={(abs(ms1-3) < 0.5 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
+BRQN1  xrc1.q        0             I={(ms1==0 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
+BRQP1  vdd           xrc1.q        I={(ms1==1 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
+BRBN1  xrc1.qb       0             I={(ms1==2 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
+BRBP1  vdd           xrc1.qb       I={(ms1==3 ? qs1 : 0)}/150p*(time > ts1 ? exp(-(time-ts1)/200p)-exp(-(time-ts1)/50p) : 0)
 XRC2  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN2  xrc2.q        0             I={(abs(ms2-0) < 0.5 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
-BRQP2  vdd           xrc2.q        I={(abs(ms2-1) < 0.5 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
-BRBN2  xrc2.qb       0             I={(abs(ms2-2) < 0.5 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
-BRBP2  vdd           xrc2.qb       I={(abs(ms2-3) < 0.5 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
+BRQN2  xrc2.q        0             I={(ms2==0 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
+BRQP2  vdd           xrc2.q        I={(ms2==1 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
+BRBN2  xrc2.qb       0             I={(ms2==2 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
+BRBP2  vdd           xrc2.qb       I={(ms2==3 ? qs2 : 0)}/150p*(time > ts2 ? exp(-(time-ts2)/200p)-exp(-(time-ts2)/50p) : 0)
 XRC3  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN3  xrc3.q        0             I={(abs(ms3-0) < 0.5 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
-BRQP3  vdd           xrc3.q        I={(abs(ms3-1) < 0.5 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
-BRBN3  xrc3.qb       0             I={(abs(ms3-2) < 0.5 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
-BRBP3  vdd           xrc3.qb       I={(abs(ms3-3) < 0.5 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
+BRQN3  xrc3.q        0             I={(ms3==0 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
+BRQP3  vdd           xrc3.q        I={(ms3==1 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
+BRBN3  xrc3.qb       0             I={(ms3==2 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
+BRBP3  vdd           xrc3.qb       I={(ms3==3 ? qs3 : 0)}/150p*(time > ts3 ? exp(-(time-ts3)/200p)-exp(-(time-ts3)/50p) : 0)
 XRC4  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN4  xrc4.q        0             I={(abs(ms4-0) < 0.5 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
-BRQP4  vdd           xrc4.q        I={(abs(ms4-1) < 0.5 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
-BRBN4  xrc4.qb       0             I={(abs(ms4-2) < 0.5 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
-BRBP4  vdd           xrc4.qb       I={(abs(ms4-3) < 0.5 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
+BRQN4  xrc4.q        0             I={(ms4==0 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
+BRQP4  vdd           xrc4.q        I={(ms4==1 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
+BRBN4  xrc4.qb       0             I={(ms4==2 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
+BRBP4  vdd           xrc4.qb       I={(ms4==3 ? qs4 : 0)}/150p*(time > ts4 ? exp(-(time-ts4)/200p)-exp(-(time-ts4)/50p) : 0)
 XRC5  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN5  xrc5.q        0             I={(abs(ms5-0) < 0.5 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
-BRQP5  vdd           xrc5.q        I={(abs(ms5-1) < 0.5 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
-BRBN5  xrc5.qb       0             I={(abs(ms5-2) < 0.5 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
-BRBP5  vdd           xrc5.qb       I={(abs(ms5-3) < 0.5 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
+BRQN5  xrc5.q        0             I={(ms5==0 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
+BRQP5  vdd           xrc5.q        I={(ms5==1 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
+BRBN5  xrc5.qb       0             I={(ms5==2 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
+BRBP5  vdd           xrc5.qb       I={(ms5==3 ? qs5 : 0)}/150p*(time > ts5 ? exp(-(time-ts5)/200p)-exp(-(time-ts5)/50p) : 0)
 XRC6  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN6  xrc6.q        0             I={(abs(ms6-0) < 0.5 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
-BRQP6  vdd           xrc6.q        I={(abs(ms6-1) < 0.5 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
-BRBN6  xrc6.qb       0             I={(abs(ms6-2) < 0.5 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
-BRBP6  vdd           xrc6.qb       I={(abs(ms6-3) < 0.5 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
+BRQN6  xrc6.q        0             I={(ms6==0 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
+BRQP6  vdd           xrc6.q        I={(ms6==1 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
+BRBN6  xrc6.qb       0             I={(ms6==2 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
+BRBP6  vdd           xrc6.qb       I={(ms6==3 ? qs6 : 0)}/150p*(time > ts6 ? exp(-(time-ts6)/200p)-exp(-(time-ts6)/50p) : 0)
 XRC7  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN7  xrc7.q        0             I={(abs(ms7-0) < 0.5 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
-BRQP7  vdd           xrc7.q        I={(abs(ms7-1) < 0.5 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
-BRBN7  xrc7.qb       0             I={(abs(ms7-2) < 0.5 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
-BRBP7  vdd           xrc7.qb       I={(abs(ms7-3) < 0.5 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
+BRQN7  xrc7.q        0             I={(ms7==0 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
+BRQP7  vdd           xrc7.q        I={(ms7==1 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
+BRBN7  xrc7.qb       0             I={(ms7==2 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
+BRBP7  vdd           xrc7.qb       I={(ms7==3 ? qs7 : 0)}/150p*(time > ts7 ? exp(-(time-ts7)/200p)-exp(-(time-ts7)/50p) : 0)
 XRC8  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN8  xrc8.q        0             I={(abs(ms8-0) < 0.5 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
-BRQP8  vdd           xrc8.q        I={(abs(ms8-1) < 0.5 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
-BRBN8  xrc8.qb       0             I={(abs(ms8-2) < 0.5 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
-BRBP8  vdd           xrc8.qb       I={(abs(ms8-3) < 0.5 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
+BRQN8  xrc8.q        0             I={(ms8==0 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
+BRQP8  vdd           xrc8.q        I={(ms8==1 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
+BRBN8  xrc8.qb       0             I={(ms8==2 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
+BRBP8  vdd           xrc8.qb       I={(ms8==3 ? qs8 : 0)}/150p*(time > ts8 ? exp(-(time-ts8)/200p)-exp(-(time-ts8)/50p) : 0)
 XRC9  rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN9  xrc9.q        0             I={(abs(ms9-0) < 0.5 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
-BRQP9  vdd           xrc9.q        I={(abs(ms9-1) < 0.5 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
-BRBN9  xrc9.qb       0             I={(abs(ms9-2) < 0.5 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
-BRBP9  vdd           xrc9.qb       I={(abs(ms9-3) < 0.5 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
+BRQN9  xrc9.q        0             I={(ms9==0 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
+BRQP9  vdd           xrc9.q        I={(ms9==1 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
+BRBN9  xrc9.qb       0             I={(ms9==2 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
+BRBP9  vdd           xrc9.qb       I={(ms9==3 ? qs9 : 0)}/150p*(time > ts9 ? exp(-(time-ts9)/200p)-exp(-(time-ts9)/50p) : 0)
 XRC10 rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN10 xrc10.q       0             I={(abs(ms10-0) < 0.5 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
-BRQP10 vdd           xrc10.q       I={(abs(ms10-1) < 0.5 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
-BRBN10 xrc10.qb      0             I={(abs(ms10-2) < 0.5 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
-BRBP10 vdd           xrc10.qb      I={(abs(ms10-3) < 0.5 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
+BRQN10 xrc10.q       0             I={(ms10==0 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
+BRQP10 vdd           xrc10.q       I={(ms10==1 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
+BRBN10 xrc10.qb      0             I={(ms10==2 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
+BRBP10 vdd           xrc10.qb      I={(ms10==3 ? qs10 : 0)}/150p*(time > ts10 ? exp(-(time-ts10)/200p)-exp(-(time-ts10)/50p) : 0)
 XRC11 rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN11 xrc11.q       0             I={(abs(ms11-0) < 0.5 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
-BRQP11 vdd           xrc11.q       I={(abs(ms11-1) < 0.5 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
-BRBN11 xrc11.qb      0             I={(abs(ms11-2) < 0.5 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
-BRBP11 vdd           xrc11.qb      I={(abs(ms11-3) < 0.5 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
+BRQN11 xrc11.q       0             I={(ms11==0 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
+BRQP11 vdd           xrc11.q       I={(ms11==1 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
+BRBN11 xrc11.qb      0             I={(ms11==2 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
+BRBP11 vdd           xrc11.qb      I={(ms11==3 ? qs11 : 0)}/150p*(time > ts11 ? exp(-(time-ts11)/200p)-exp(-(time-ts11)/50p) : 0)
 XRC12 rbl rbl 0 rdd rss vdd 0 bitcell
-BRQN12 xrc12.q       0             I={(abs(ms12-0) < 0.5 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
-BRQP12 vdd           xrc12.q       I={(abs(ms12-1) < 0.5 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
-BRBN12 xrc12.qb      0             I={(abs(ms12-2) < 0.5 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
-BRBP12 vdd           xrc12.qb      I={(abs(ms12-3) < 0.5 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
+BRQN12 xrc12.q       0             I={(ms12==0 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
+BRQP12 vdd           xrc12.q       I={(ms12==1 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
+BRBN12 xrc12.qb      0             I={(ms12==2 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
+BRBP12 vdd           xrc12.qb      I={(ms12==3 ? qs12 : 0)}/150p*(time > ts12 ? exp(-(time-ts12)/200p)-exp(-(time-ts12)/50p) : 0)
 .endif
 
 * ----------------------------------------------------------------------------
@@ -296,7 +293,7 @@ CCLC clc 0 1p
 * old value.
 .control
 set num_threads=1
-save v(flag) v(hi) v(xcol.setn) v(xcol.setp) i(vrdd) i(vrss) v(hold) v(byp)
+save v(flag) v(hi) v(xcol.setn) v(xcol.setp) i(vrdd) i(vrss)
 save v(xcol.xc0.q) v(xcol.xc1.q) v(xcol.xc2.q) v(xcol.xc3.q)
 save v(xcol.xc4.q) v(xcol.xc5.q) v(xcol.xc6.q) v(xcol.xc7.q)
 save v(xcol.xc8.q) v(xcol.xc9.q) v(xcol.xc10.q) v(xcol.xc11.q)
@@ -558,7 +555,7 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     let ts0 = floor0
     let js = js + 1
   end
-  let tstop = tpd + tper + 3n
+  let tstop = tpd + tper + 1n
   let relend = stt[0] - 10p
 
   * --------------------------------------------------------------------------
@@ -581,43 +578,6 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     alterparam ms$c=$&m
   end
   reset
-
-  * bypass edges as the timing block makes them, with the hold pulses
-  let btc = bt
-  let hp = 0*vector(4*nbt + 4)
-  let nh = 0
-  let i = 1
-  while i lt nbt
-    if bl[i] eq 1
-      if bt[i] eq tpd
-        let btc[i] = bt[i] + 0.6n
-        let hp[2*nh] = bt[i] + 0.3n
-        let hp[2*nh+1] = bt[i] + 5.3n
-      else
-        let btc[i] = bt[i] + 0.73n
-        let hp[2*nh] = bt[i] + 0.38n
-        let hp[2*nh+1] = bt[i] + 5.40n
-      end
-      let nh = nh + 1
-    else
-      let btc[i] = bt[i] - 10n + 5.77n
-    end
-    let i = i + 1
-  end
-  let pw = 0*vector(8*nh + 4)
-  let i = 0
-  while i lt nh
-    let pw[8*i + 2] = hp[2*i]
-    let pw[8*i + 4] = hp[2*i] + 100p
-    let pw[8*i + 5] = vdd
-    let pw[8*i + 6] = hp[2*i+1]
-    let pw[8*i + 7] = vdd
-    let pw[8*i + 8] = hp[2*i+1] + 100p
-    let i = i + 1
-  end
-  let pw[8*nh + 2] = tstop + 1n
-  alter @vhold[pwl] = pw
-  let bt = btc
 
   let pw = 0*vector(4*nbt + 4)
   let pw[0] = 0
@@ -647,15 +607,15 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let pw[2] = 10n
   let pw[4] = 10n + 100p
   let pw[5] = vdd
-  let pw[6] = tpd + 5.4n
+  let pw[6] = tpd
   let pw[7] = vdd
-  let pw[8] = tpd + 5.5n
+  let pw[8] = tpd + 100p
   let pw[10] = tstop + 1n
   alter @varm[pwl] = pw
 
   let pw = 0*vector(8)
-  let pw[2] = tpd + 5.4n
-  let pw[4] = tpd + 5.5n
+  let pw[2] = tpd
+  let pw[4] = tpd + 100p
   let pw[5] = vdd
   let pw[6] = tstop + 1n
   let pw[7] = vdd
