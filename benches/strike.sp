@@ -329,7 +329,9 @@ compose pdvariant values 1 3 0 2
 * Timing slots. Kinds: 1 into the idle cycle after an access, 2 before an
 * access edge, 3 before PD, 4 pair across a clear, 5 pair before the clear,
 * 6 at the start of CLR. Variants: 0 and 1 are n-diffusion strikes at the
-* near-critical charge and 300 fC, 2 and 3 the same from p-diffusion.
+* near-critical charge and 300 fC, 2 and 3 the same from p-diffusion. The
+* first strike of kinds 4 to 6 waits until the capture clock has stopped, so
+* that its own capture comes 22.5 to 32.5 ns after it.
 let slotkind = 0*vector(80)
 let slotvar = 0*vector(80)
 let slotval = 0*vector(80)
@@ -534,6 +536,9 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
       let nacc = 1
       let tp = ts0 + 2*tper + pd_after_edge
       let at[0] = tp - val*1n
+    end
+    if (kind ge 4) and (kind le 6)
+      let at[0] = ts0 + 3*tper + 5n
     end
     if (kind eq 4) or (kind eq 5)
       let aq[0] = 300
