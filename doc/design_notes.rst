@@ -739,3 +739,141 @@ neither nodesets nor noopiter moved it. An AC analysis takes no pinned
 release, so the leakage for the largest-leakage case must come from a
 separate DC solution of a holding column (signoff/pending,
 stability-max-leakage).
+
+4.24 Void supply-side strikes on QB, and the capture rule
+---------------------------------------------------------
+Every p-diffusion strike on QB (mode 3) of the strike bench injected no charge
+at any corner, because the mode test ``ms==3`` in its B-source evaluates to 0
+for 3, 6 and 7 in ngspice 45 (Review of the rebuilt sensors and the drawn
+column, finding T1). The charge grid covered three of its four modes, and the
+timing cases from p-diffusion on QB struck nothing. Every mode test is now
+written as ``abs(ms-k) < 0.5``. Each strike source is integrated over its 5 ns
+window in every run. A source that delivers other than its charge within 1%,
+or an idle source that delivers anything, is named in the log, and missed,
+flag_delay_ns and stuck_flags are then not printed. With one source scaled to
+half its charge in a working copy, the deck named it (149.95 of 300 fC) and
+printed none of the three. In the runs below, mode 3 flips from 30 fC up at
+typical.
+
+A flip now counts as flagged when FLAG is high 5 ns after the strike and at
+the capture that reports it (sram16x16 architecture, section 7). This replaces
+the rule of 4.8, which counted every flip that found its flag high as missed.
+The capture follows the sequencer, with clock edges every 10 ns and a flag due
+2.5 ns after its strike, as given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strike lands
+     - Capture
+     - CLR rises
+   * - on an idle sequencer
+     - two edges after the first edge after the flag
+     - two edges after the capture
+   * - while the capture clock still runs, up to the fourth edge after a CLR
+       rise
+     - the first edge after the flag
+     - two edges after the capture
+   * - before the capture of a flag already set
+     - that capture
+     - with that flag
+   * - between a capture and the fall of its CLR
+     - the recheck, one edge after CLR falls
+     - two edges after the recheck
+   * - before PD rises
+     - the end of the run, for the capture after wake
+     - none
+
+The delay figure is the worst first rise of FLAG over flagged flips that found
+FLAG low, and a missed flip enters it as 25 ns. A clear that comes at least
+40 ns after the last strike before it, with no strike inside the pulse, must
+leave FLAG low 10 ns after CLR falls and at the next clear (stuck_flags). Both
+samples move to just before the next strike if it comes earlier. The schedule
+is fixed before each transient, so a set that survives a clear with no strike
+inside it gets no second clear, and its flag stays high until the next
+scheduled one.
+
+The timing cases are now taken from the clock edges: 0 to 5 ns into the idle
+cycle after an access, 6 to 0.1 ns before the next access edge and before PD,
+pairs 2, 5, 15 and 40 ns after the clear of a 300 fC strike beside the pairs
+20 and 40 ns after it, and the CLR-start case, for 172 strikes in 32 runs.
+HOLD is driven through a kit buffer with the access and PD timing of sections
+4.1 and 4.2 of the plan, set as parameters of the deck.
+
+The deck ran on the commit "Strike bench: pairs and clear cases start on an
+idle sequencer; stuck-flag row" (`signoff sim`, strike, one thread a corner,
+with other runs sharing the machine), with a working copy of the column that
+carries HOLD on its .subckt line, unconnected. Each class entry is missed over
+flipping strikes of that class. The slow_cold run took 16.3 minutes of wall
+time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Grid
+     - Idle
+     - Edge
+     - PD
+     - Paired
+     - Clear
+     - missed
+     - stuck_flags
+     - Worst flagged (ns)
+     - CPU (min)
+   * - typical
+     - 0/26
+     - 6/24
+     - 1/32
+     - 1/32
+     - 4/22
+     - 0/8
+     - 12
+     - 4
+     - 2.40
+     - 15.5
+   * - slow_cold
+     - 0/24
+     - 6/24
+     - 11/32
+     - 4/32
+     - 4/19
+     - 1/8
+     - 26
+     - 0
+     - 3.26
+     - not timed
+   * - fast_hot
+     - 0/24
+     - 4/24
+     - 2/32
+     - 2/32
+     - 0/24
+     - 0/8
+     - 8
+     - 0
+     - 2.87
+     - 15.6
+
+Both timed runs are over the bench's budget of 15 CPU minutes. No source
+failed its charge check, no release-only span set a flag, and no window
+stepped over 8.4 ps. The misses fall into these patterns:
+
+- A 300 fC p-diffusion strike on a node storing 0, in the slot after a 300 fC
+  n-diffusion strike, trips neither sensor. This accounts for the idle misses
+  at every corner, for eight edge misses and one PD miss at slow_cold and
+  for one edge miss at fast_hot, as in 4.20.
+- Flips 0.1 ns before an access edge or PD are missed at typical and
+  fast_hot, and up to 0.5 ns before them at slow_cold, with HOLD
+  unconnected.
+- A 30 fC flip 2, 5 or 15 ns after the clear of a 300 fC strike trips neither
+  sensor at typical (finding T2). At slow_cold, 15 fC flips 2 and 5 ns after
+  the clear set FLAG after 9.1 and 5.7 ns, and the flip 40 ns after it is
+  missed.
+- The second flip of the pair 40 ns after its first lands between the
+  capture and the clear and trips neither sensor at typical and slow_cold.
+- At slow_cold, the flag of a 15 fC flip at the start of CLR was low 5 ns
+  after the strike and high again at the recheck.
+- At typical, after 300 fC n-diffusion strikes 2 to 0.1 ns before an access
+  edge, FLAG was high again 10 ns after the clear, which makes the four stuck
+  flags.
