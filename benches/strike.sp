@@ -10,7 +10,7 @@ VDD    vdd    0 {vdd}
 VBENCH vbench 0 {vdd}
 
 XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pchb sae wep d q byp bypb hold arm clr flag vbn vbp vdd 0 column
++ pchb sae wep d q byp hold arm clr flag vbn vbp vdd 0 column
 XREF pdref vbn vbp vdd 0 reference
 
 * est. wire: bias nets across the macro
@@ -51,23 +51,32 @@ XBD   d    lo vbench 0 sg13g2_buf_1
 
 * sequencer outputs, rewritten for every run
 VBYP  byp0   0 PWL(0 {vdd})
-VBYPB bypb0  0 PWL(0 0)
 VHOLD hold0  0 PWL(0 0)
 VARM  arm0   0 PWL(0 0)
 VCLR  clr0   0 PWL(0 0)
 VPD   pdref0 0 PWL(0 0)
 XBBYP  byp   byp0   vbench 0 sg13g2_buf_4
-XBBYPB bypb  bypb0  vbench 0 sg13g2_buf_4
 XBHOLD hold  hold0  vbench 0 sg13g2_buf_4
 XBARM  arm   arm0   vbench 0 sg13g2_buf_1
 XBCLR  clr   clr0   vbench 0 sg13g2_buf_1
 XBPD   pdref pdref0 vbench 0 sg13g2_buf_1
 
 * sequencer timing from an access edge and from the rise of PD, which comes
-* pd_after_edge after a rising clock edge
+* pd_after_edge after a rising clock edge. The access edges are those of the
+* timing block in the access bench at 1.32, 1.2 and 1.08 V (fast_hot,
+* typical, and the mean of sf_cold and fs_hot). At PD entry the hold ends
+* with the shortest power-down delay of the supply's corners.
 .param tper=10n
-.param access_hold_on=0.35n  access_bypass_close=0.6n  access_hold_off=5.0n  access_bypass_open=5.25n
-.param pd_hold_on=0.3n       pd_bypass_close=0.55n     pd_hold_off=4.5n      pd_arm_off=4.6n
+.param fast={vdd > 1.3}
+.param slow={vdd < 1.1}
+.param access_hold_on={fast ? 0.28n : slow ? 0.48n : 0.38n}
+.param access_bypass_close={fast ? 0.54n : slow ? 0.80n : 0.66n}
+.param access_hold_off={fast ? 5.29n : slow ? 5.50n : 5.40n}
+.param access_bypass_open={fast ? 5.56n : slow ? 5.85n : 5.70n}
+.param pd_hold_on={fast ? 0.2n : slow ? 0.35n : 0.25n}
+.param pd_bypass_close={fast ? 0.46n : slow ? 0.7n : 0.53n}
+.param pd_hold_off={fast ? 5.0n : 5.3n}
+.param pd_arm_off={fast ? 5.4n : 5.7n}
 .param pd_after_edge=2n
 .csparam tper=tper
 .csparam access_hold_on=access_hold_on access_bypass_close=access_bypass_close
@@ -699,13 +708,6 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let pw[4*nbt + 2] = tstop + 1n
   let pw[4*nbt + 3] = lv
   alter @vbyp[pwl] = pw
-  let pwb = pw
-  let i = 0
-  while i lt 2*nbt + 2
-    let pwb[2*i + 1] = vdd - pw[2*i + 1]
-    let i = i + 1
-  end
-  alter @vbypb[pwl] = pwb
 
   let pw = 0*vector(8*nht + 4)
   let i = 0
