@@ -58,6 +58,13 @@ let opsetp = v(setp)
 let opvd = v(vddv)
 let opvs = v(vssv)
 echo "operating point: setn $&opsetn V, setp $&opsetp V, vddv $&opvd V, vssv $&opvs V"
+
+* hold drop of each rail, supply side first
+let dropd = 1e3*(v(vdd) - v(vddv))
+let drops = 1e3*v(vssv)
+echo "hold_drop_mv = $&dropd"
+echo "hold_drop_mv = $&drops"
+
 foreach c 30f 70f
   alterparam crail=$c
   alterparam inj=0
