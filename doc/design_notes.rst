@@ -751,3 +751,13 @@ neither nodesets nor noopiter moved it. An AC analysis takes no pinned
 release, so the leakage for the largest-leakage case must come from a
 separate DC solution of a holding column (signoff/pending,
 stability-max-leakage).
+
+4.24 Crossings: sensor tripped at rest and slow reference start-up
+------------------------------------------------------------------
+The short benches were run at the crossings of process, supply, temperature
+and passives (sram16x16 crossings, section 3). Two blocks broke there. At
+ff, 1.32 V and -40 C the supply-side sensor is tripped with no injected
+current (SETN 0.023 V, trip margin 0), while its phase margin and hold drop
+are met. At ss, 1.32 V and -40 C the reference's pMOS bias unit settles
+203.2 ns after PDREF falls, against the specification's 200 ns. Neither is
+mended yet.
