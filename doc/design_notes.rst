@@ -889,3 +889,13 @@ stepped over 8.4 ps. The misses fall into these patterns:
 - At typical, after 300 fC n-diffusion strikes 2 to 0.1 ns before an access
   edge, FLAG was high again 10 ns after the clear, which makes the four stuck
   flags.
+
+4.25 Crossings: sensor tripped at rest and slow reference start-up
+------------------------------------------------------------------
+The short benches were run at the crossings of process, supply, temperature
+and passives (sram16x16 crossings, section 3). Two blocks broke there. At
+ff, 1.32 V and -40 C the supply-side sensor is tripped with no injected
+current (SETN 0.023 V, trip margin 0), while its phase margin and hold drop
+are met. At ss, 1.32 V and -40 C the reference's pMOS bias unit settles
+203.2 ns after PDREF falls, against the specification's 200 ns. Neither is
+mended yet.
