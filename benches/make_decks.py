@@ -24,9 +24,9 @@ CELLS_RAMP_NS = 20.0
 RAMP_STEP_NS = 0.1
 STRIKE_STEP_PS = 10
 STRIKE_SPAN_PS = 2000
-SENSE_GRID_PS = 20
 SENSE_FROM_NS = 0.5
 SENSE_TO_NS = 2.5
+CLAMP_GHZ = 16
 WAKE_CYCLES = 12
 
 # ----------------------------------------------------------------------------
@@ -318,28 +318,66 @@ def strike_source(cycles):
     return lines
 
 
-def sense_grid(cycles):
-    """Breakpoints every SENSE_GRID_PS while the sense amplifiers resolve."""
-    points = []
+def performed_reads(cycles):
+    """Read cycles that the macro carries out.
+
+    READY stays low while PD is high and for at least WAKE_CYCLES edges after
+    its release, and CE is gated by READY, so earlier read requests never fire
+    the sense amplifiers.
+    """
+    refused_to = -1
+    reads = []
     for index, cycle in enumerate(cycles):
-        if not cycle.read:
-            continue
-        start_ps = round((rise_ns(index) + SENSE_FROM_NS) * 1e3)
-        stop_ps = round((rise_ns(index) + SENSE_TO_NS) * 1e3)
-        for count, time_ps in enumerate(range(start_ps, stop_ps + 1, SENSE_GRID_PS)):
-            points.append(f"{time_ps}p {count % 2}m")
-    if not points:
+        if cycle.pd:
+            refused_to = index + WAKE_CYCLES + 1
+        elif cycle.read and index > refused_to:
+            reads.append(index)
+    return reads
+
+
+def sense_windows(cycles):
+    return [(rise_ns(index) + SENSE_FROM_NS, rise_ns(index) + SENSE_TO_NS)
+            for index in performed_reads(cycles)]
+
+
+def step_clamp(cycles):
+    """Two capacitors driven in quadrature, switched on while the amplifiers resolve."""
+    windows = sense_windows(cycles)
+    if not windows:
         return []
+    points = ["0 0"]
+    for start, stop in windows:
+        points += [f"{start - 0.02:.3f}n 0", f"{start:.3f}n 1", f"{stop:.3f}n 1", f"{stop + 0.02:.3f}n 0"]
     lines = ["* ----------------------------------------------------------------------------",
-             "* Solver grid",
+             "* Step clamp",
              "* ----------------------------------------------------------------------------",
              "* At reltol 1e-3 the step control crosses the sense amplifiers' regeneration",
              "* in one step of up to 80 ps, and the Newton solve after it can diverge and",
-             "* never recover ('timestep too small'). This unconnected source puts a",
-             "* breakpoint every 20 ps from 0.5 to 2.5 ns after each read edge."]
-    lines += wrap(points, "VGRID grid 0 PWL(")
+             "* never recover ('timestep too small'). Two capacitors driven in quadrature",
+             "* are switched on from 0.5 to 2.5 ns after each read edge, and their",
+             "* truncation error holds the step there under 16 ps. A breakpoint grid did",
+             "* the same at four time points a breakpoint.",
+             f".param clampfreq={CLAMP_GHZ}e9"]
+    lines += wrap(points, "VENV env 0 PWL(")
     lines[-1] += " )"
+    lines += ["BCLS cls 0 V=1+0.1*v(env)*sin(6.283185307*clampfreq*time)",
+              "BCLC clc 0 V=1+0.1*v(env)*cos(6.283185307*clampfreq*time)",
+              "CCLS cls 0 1p",
+              "CCLC clc 0 1p"]
     return lines
+
+
+def step_report(cycles):
+    """The longest step inside the clamp windows, printed beside the figures."""
+    count = len(performed_reads(cycles))
+    if not count:
+        return []
+    return ["let points = length(time)",
+            "let step_end = time[1,points-1]",
+            "let step = step_end - time[0,points-2]",
+            "let clamped = v(env)[1,points-1] gt 0.5",
+            "let longest_ps = vecmax(step*clamped)*1e12",
+            f"echo \"steps reads={count} longest_ps=$&longest_ps\""]
 
 
 def measures(cycles, name):
@@ -392,16 +430,19 @@ def deck(name, title, cycles, sequencer, options=(), ramp_ns=RAMP_NS):
              ""]
     lines += netlist(waves, sequencer, list(options), ramp_ns)
     lines += [""] + strike_source(cycles)
-    lines += [""] + sense_grid(cycles)
+    lines += [""] + step_clamp(cycles)
     lines += ["", ".control", "set num_threads=1",
               "* XSPICE cuts trtol to 1 when A devices are present; keep the analog default",
               "set xtrtol=7"]
+    if performed_reads(cycles):
+        saves.add("v(env)")
     lines += wrap(sorted(saves) + (["i(vdd)"] if power else []), "save")
     # quiet stretches may take 1 ns steps; the strike PWL sets its own breakpoints
     lines += [f"tran 100p {stop:.1f}n 0 1n", ""]
     lines += meas
     lines += ["", "let vdd = vecmax(v(vdd))", "let half = vdd / 2", "let errors = 0", "let false_flags = 0"]
     lines += errors + false_flags
+    lines += step_report(cycles)
     if name == "pattern":
         lines += ["echo \"errors = $&errors\"", "echo \"false_flags = $&false_flags\""]
     if name in ("wake", "idle"):

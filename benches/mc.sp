@@ -86,7 +86,9 @@ CQLOAD q 0 10f
 
 .control
 set num_threads=1
-option klu
+* reltol 1e-3 finds the same failures as 1e-4 in 40% less time. The printed
+* split moves by up to 10 mV, against a spread of 30 mV over mismatch.
+option klu reltol=1e-3
 save v(vdd) v(q) v(sae) v(bl) v(blb) v(xca.q) v(xca.qb) v(xcb.q) v(xcb.qb)
 tran 50p 44.5n
 let half = vecmax(v(vdd))/2

@@ -111,3 +111,39 @@ def test_committed_decks_match_the_writer(tmp_path):
         sys.argv = saved
     for name in ("pattern", "power", "wake", "idle"):
         assert (tmp_path / f"{name}.sp").read_text() == (decks_dir / f"{name}.sp").read_text()
+
+
+def test_reads_before_ready_get_no_clamp_window():
+    cycles = decks.wake_sequence()
+    reads = decks.performed_reads(cycles)
+    last_pd = max(index for index, cycle in enumerate(cycles) if cycle.pd)
+    assert reads[0] < last_pd
+    assert all(index > last_pd + decks.WAKE_CYCLES + 1 for index in reads[1:])
+    requested = [index for index, cycle in enumerate(cycles) if cycle.read]
+    assert len(requested) == decks.WAKE_CYCLES + 5
+    assert len(reads) == 4
+
+
+def test_every_pattern_read_is_clamped():
+    cycles = decks.pattern_sequence()
+    requested = [index for index, cycle in enumerate(cycles) if cycle.read]
+    assert decks.performed_reads(cycles) == requested
+    windows = decks.sense_windows(cycles)
+    assert windows[0] == (decks.rise_ns(requested[0]) + decks.SENSE_FROM_NS,
+                          decks.rise_ns(requested[0]) + decks.SENSE_TO_NS)
+
+
+def test_clamp_envelope_is_off_between_windows():
+    cycles = decks.pattern_sequence()
+    lines = decks.step_clamp(cycles)
+    source = " ".join(line.lstrip("+") for line in lines if line.startswith(("VENV", "+")))
+    words = source.split("PWL(")[1].rstrip(" )").split()
+    levels = words[1::2]
+    assert levels[0] == "0"
+    assert levels[1:] == ["0", "1", "1", "0"] * len(decks.sense_windows(cycles))
+    assert not any(line.startswith("VGRID") for line in lines)
+
+
+def test_decks_without_reads_carry_no_clamp():
+    assert decks.step_clamp(decks.idle_sequence()) == []
+    assert "v(env)" not in decks.deck("idle", "idle", decks.idle_sequence(), "seq.spice")
