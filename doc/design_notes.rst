@@ -249,6 +249,123 @@ strike, and stays high for one cycle. An Icarus run of the sequencer gave a
 flag at 212 ns and CLR from 255 to 265 ns. The previous bench cleared 25 ns
 after each strike.
 
+2.10 Run time of the sign-off benches
+-------------------------------------
+A profile of the pattern deck at typical showed that 14,634 of its 23,363
+accepted time points fell inside the breakpoint grid of 2.8, 443 points in
+each 2 ns read window. Each breakpoint resets the integration order and cuts
+the next step to a tenth of the gap, so every 20 ps cost about four points. A
+read cycle took 517 points against 82 for a write and 97 for an idle cycle,
+and the first 2.5 ns, with the supply ramp, took only 121.
+
+The grid is replaced by the step clamp of the strike bench (2.9), two 1 pF
+capacitors driven in quadrature at 16 GHz and switched on from 0.5 to 2.5 ns
+after each read edge. At reltol 1e-3 it holds the step there under 16 ps, and
+the decks print the longest step inside their windows. A clamp window is only
+placed over reads the macro carries out. READY stays low while PD is high and
+for at least 12 edges after PD falls, so 13 of the wake deck's 17 read
+requests can never fire the sense amplifiers and get no window.
+
+The mc bench now runs at reltol 1e-3. Over 12 samples at each of slow_cold
+and fast_hot, at -40 and 125 C, both settings found no failure, and the
+printed split moved by 4.9 mV rms and by at most 10.2 mV, against a spread
+of 30.6 mV over mismatch (correlation 0.988). The 50 ps maximum step is
+kept, because a 0.5 ns maximum step on top scattered the split by up to
+13 mV.
+
+The runs below were made with ngspice on the decks written by `signoff sim`,
+one thread each, with rusage added, while 3 to 12 simulations shared the
+machine's eight cores. CPU times under that load vary by about 10%, so the
+iteration counts are the better guide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Time points
+     - Iterations
+     - CPU (s)
+     - Figures
+   * - pattern, grid
+     - typical
+     - 24,746
+     - 79,843
+     - 1,736
+     - errors 0, false flags 0
+   * - pattern, clamp
+     - typical
+     - 15,326
+     - 58,016
+     - 1,344
+     - errors 0, false flags 0, longest step 15.7 ps
+   * - pattern, grid
+     - slow_cold
+     - 25,052
+     - 88,029
+     - 1,909
+     - errors 0, false flags 0
+   * - pattern, clamp
+     - slow_cold
+     - 15,567
+     - 63,122
+     - 1,435
+     - errors 0, false flags 0, longest step 15.7 ps
+   * - wake, grid
+     - typical
+     - 11,115
+     - 31,720
+     - 716
+     - wake 131.230 ns, false flags 0
+   * - wake, clamp
+     - typical
+     - 4,231
+     - 17,092
+     - 363
+     - wake 131.235 ns, false flags 0, longest step 15.6 ps
+   * - wake, grid
+     - slow_cold
+     - 11,098
+     - 33,776
+     - 768
+     - wake 131.952 ns, false flags 0
+   * - wake, clamp
+     - slow_cold
+     - 4,283
+     - 18,439
+     - 442
+     - wake 131.957 ns, false flags 0, longest step 15.7 ps
+   * - pattern, clamp
+     - fast_hot
+     - 15,298
+     - 55,678
+     - 1,151
+     - errors 0, false flags 0, longest step 15.7 ps
+   * - power, clamp
+     - typical
+     - 4,744
+     - 18,013
+     - 886
+     - 306.0 uW active, 1.063 uA in power-down, longest step 15.6 ps
+   * - mc, reltol 1e-4
+     - slow_cold, -40 C, one sample
+     - 1,761
+     - 5,695
+     - 7.3
+     - failures 0, split 343.3 mV
+   * - mc, reltol 1e-3
+     - slow_cold, -40 C, one sample
+     - 1,027
+     - 3,072
+     - 4.5
+     - failures 0, split 344.7 mV
+
+The power deck carries the clamp over its three reads. It was not run with the
+grid on the present sensors, so its run stands alone, and its power-down
+figure is still over the specification's limit. The 48 mc samples at reltol
+1e-3 averaged 4.3 s each, and a `signoff sim` of the committed mc bench at
+the same samples printed the same failures and splits.
+
 3 Sequencer
 ===========
 

@@ -147,3 +147,9 @@ def test_clamp_envelope_is_off_between_windows():
 def test_decks_without_reads_carry_no_clamp():
     assert decks.step_clamp(decks.idle_sequence()) == []
     assert "v(env)" not in decks.deck("idle", "idle", decks.idle_sequence(), "seq.spice")
+
+
+def test_longest_clamped_step_is_printed():
+    text = (Path(decks.__file__).parent / "pattern.sp").read_text()
+    assert "v(env)" in text.split("\ntran ")[0].split("\nsave ")[1]
+    assert 'echo "steps reads=33 longest_ps=$&longest_ps"' in text
