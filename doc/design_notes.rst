@@ -275,7 +275,7 @@ kept, because a 0.5 ns maximum step on top scattered the split by up to
 
 The runs below were made with ngspice on the decks written by `signoff sim`,
 one thread each, with rusage added, while 3 to 12 simulations shared the
-machine's eight cores. CPU times under that load vary by about 10%, so the
+machine's eight cores. CPU times depend on that load, so the
 iteration counts are the better guide.
 
 .. list-table::
