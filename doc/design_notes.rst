@@ -413,18 +413,6 @@ The synthesised sequencer has 124 flip-flops. A kit flip-flop costs about
 before the clock buffers, and the whole sequencer drew 156 uW at typical in a
 short kit-cell run, against a budget of 40 uW. This is still open.
 
-3.8 Access bypass moved out of the sequencer
---------------------------------------------
-For an access the bypass must close after HOLD has risen and before the
-wordline rises. BYP was a sequencer register clocked by the access edge, and
-nothing ordered that output against HOLD or the wordline, which both come from
-the timing block. The timing block now closes the bypass 0.5 ns after the
-access edge, reopens it at the falling edge of the access cycle and makes the
-HOLD pulse. The sequencer no longer takes CEN. Its BYP holds the bypass closed
-only in reset, in power-down and during the wake count, and falls at the
-falling edge before READY rises, so the rails settle for half a cycle before
-the first idle cycle after wake.
-
 4 Sensors and reference
 =======================
 

@@ -18,7 +18,7 @@ import sys
 COLUMNS = 16
 TOP = "sequencer"
 
-INPUT_PINS = (["CLK", "RSTN", "PD"]
+INPUT_PINS = (["CLK", "RSTN", "CEN", "PD"]
               + [f"FLAG{i}" for i in range(COLUMNS)]
               + [f"ECLR{i}" for i in range(COLUMNS)])
 OUTPUT_PINS = (["BYP", "ARM", "PDREF", "READY"]

@@ -27,8 +27,8 @@ export SETUP_SLACK_MARGIN = 0.1
 # the ECLR inputs, and the hold repair that follows cannot put them back.
 export SKIP_BUFFER_REMOVAL = 1
 
-# ECLR has a window of about 1 ns at the slow corner between its setup and
-# hold. The two longer delay cells take 0.6 ns or more each there,
+# CEN and ECLR have a window of about 1 ns at the slow corner between their
+# setup and hold. The two longer delay cells take 0.6 ns or more each there,
 # so hold is repaired with the short one and buffers.
 export DONT_USE_CELLS     = sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 

@@ -23,20 +23,14 @@ set_load 0.060 [get_ports {byp arm}]
 # ----------------------------------------------------------------------------
 # Sampled inputs
 # ----------------------------------------------------------------------------
-# ECLR meets the macro's setup of 1.0 ns and may change right after the edge.
-set_input_delay -clock clk -max [expr {$clk_period - 1.0}] [get_ports {eclr[*]}]
-set_input_delay -clock clk -min 0.0 [get_ports {eclr[*]}]
+# CEN and ECLR meet the macro's setup of 1.0 ns and may change right after
+# the edge.
+set_input_delay -clock clk -max [expr {$clk_period - 1.0}] [get_ports {cen eclr[*]}]
+set_input_delay -clock clk -min 0.0 [get_ports {cen eclr[*]}]
 
 # PD moves only while CLK is high, in the first half period.
 set_input_delay -clock clk -max [expr {$clk_period / 2}] [get_ports pd]
 set_input_delay -clock clk -min 0.0 [get_ports pd]
-
-# PD sets the falling-edge BYP register, and its release may land right at
-# the next fall. That recovery is given a second cycle, because the register
-# still takes 1 there (no wake count has run), so a late release cannot
-# change BYP.
-set_multicycle_path -setup 2 -from [get_ports pd] -fall_to [get_clocks clk]
-set_multicycle_path -hold 1 -from [get_ports pd] -fall_to [get_clocks clk]
 
 # ----------------------------------------------------------------------------
 # Asynchronous inputs
@@ -49,14 +43,11 @@ set_false_path -hold -from [get_ports {flag[*] rstn}]
 # ----------------------------------------------------------------------------
 # Outputs
 # ----------------------------------------------------------------------------
-# BYP comes from a falling-edge register and is budgeted against that edge.
-# It must settle 1.0 ns after the fall, so the rails have the rest of the
-# half cycle before the first idle cycle.
-set_output_delay -clock clk -clock_fall -max [expr {$clk_period - 1.0}] [get_ports byp]
-set_output_delay -clock clk -clock_fall -min 0.0 [get_ports byp]
+# BYP must settle 1.0 ns after the edge, ahead of the wordline.
+set_output_delay -clock clk -max [expr {$clk_period - 1.0}] [get_ports byp]
 set_output_delay -clock clk -max [expr {$clk_period - 2.0}] \
     [get_ports {arm pdref ready clr[*] err[*]}]
-set_output_delay -clock clk -min 0.0 [get_ports {arm pdref ready clr[*] err[*]}]
+set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # ----------------------------------------------------------------------------
 # Derates

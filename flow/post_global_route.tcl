@@ -1,5 +1,5 @@
 # ============================================================================
-# post_global_route.tcl     hold repair of the ECLR inputs
+# post_global_route.tcl     hold repair of the ECLR and CEN inputs
 # ============================================================================
 # The stock hold repair after global routing declines to buffer the input
 # paths into ERR while any setup path sits inside the setup margin, although

@@ -9,6 +9,7 @@ module sequencer #(
 ) (
     input  logic               clk,
     input  logic               rstn,
+    input  logic               cen,
     input  logic               pd,
     input  logic [COLUMNS-1:0] flag,
     input  logic [COLUMNS-1:0] eclr,
@@ -64,6 +65,7 @@ module sequencer #(
             awake      <= 1'b0;
             wake_count <= '0;
             ready_q    <= 1'b0;
+            byp_q      <= 1'b1;
             pdref_q    <= 1'b1;
         end else begin
             awake   <= 1'b1;
@@ -71,16 +73,8 @@ module sequencer #(
             if (awake && !ready_q)
                 wake_count <= wake_count + 1'b1;
             ready_q <= ready_next;
+            byp_q   <= !ready_next || !cen;
         end
-
-    // The timing block closes the bypass around each access. BYP opens it at
-    // the falling edge before READY rises, so the rails settle for half a
-    // cycle and the first idle cycle is watched from its start.
-    always_ff @(negedge clk or negedge sleep_n)
-        if (!sleep_n)
-            byp_q <= 1'b1;
-        else
-            byp_q <= !ready_next;
 
     assign byp   = byp_q;
     assign arm   = ready_q;

@@ -9,6 +9,7 @@
 module sequencer_cosim (
     input  logic        CLK,
     input  logic        RSTN,
+    input  logic        CEN,
     input  logic        PD,
     input  logic [0:15] FLAG,
     input  logic [0:15] ECLR,
@@ -35,6 +36,7 @@ module sequencer_cosim (
     sequencer core (
         .clk   (CLK),
         .rstn  (RSTN),
+        .cen   (CEN),
         .pd    (PD),
         .flag  (flag),
         .eclr  (eclr),

@@ -4,7 +4,7 @@
 * The Icarus model is built by 'make sequencer-vvp'. Every pin sees a kit
 * buffer, so the analog side has real input loads and real output drive.
 
-.subckt sequencer CLK RSTN PD FLAG0 FLAG1 FLAG2 FLAG3 FLAG4 FLAG5 FLAG6
+.subckt sequencer CLK RSTN CEN PD FLAG0 FLAG1 FLAG2 FLAG3 FLAG4 FLAG5 FLAG6
 + FLAG7 FLAG8 FLAG9 FLAG10 FLAG11 FLAG12 FLAG13 FLAG14 FLAG15 ECLR0 ECLR1
 + ECLR2 ECLR3 ECLR4 ECLR5 ECLR6 ECLR7 ECLR8 ECLR9 ECLR10 ECLR11 ECLR12 ECLR13
 + ECLR14 ECLR15 BYP ARM PDREF READY CLR0 CLR1 CLR2 CLR3 CLR4 CLR5 CLR6 CLR7
@@ -16,6 +16,7 @@
 * ----------------------------------------------------------------------------
 XIN_CLK     in_clk     CLK     VDD VSS sg13g2_buf_1
 XIN_RSTN    in_rstn    RSTN    VDD VSS sg13g2_buf_1
+XIN_CEN     in_cen     CEN     VDD VSS sg13g2_buf_1
 XIN_PD      in_pd      PD      VDD VSS sg13g2_buf_1
 XIN_FLAG0   in_flag0   FLAG0   VDD VSS sg13g2_buf_1
 XIN_FLAG1   in_flag1   FLAG1   VDD VSS sg13g2_buf_1
@@ -51,12 +52,12 @@ XIN_ECLR14  in_eclr14  ECLR14  VDD VSS sg13g2_buf_1
 XIN_ECLR15  in_eclr15  ECLR15  VDD VSS sg13g2_buf_1
 
 * one bridge for all inputs, threshold at half the supply
-AIN [ in_clk in_rstn in_pd in_flag0 in_flag1 in_flag2 in_flag3
+AIN [ in_clk in_rstn in_cen in_pd in_flag0 in_flag1 in_flag2 in_flag3
 + in_flag4 in_flag5 in_flag6 in_flag7 in_flag8 in_flag9 in_flag10 in_flag11
 + in_flag12 in_flag13 in_flag14 in_flag15 in_eclr0 in_eclr1 in_eclr2 in_eclr3
 + in_eclr4 in_eclr5 in_eclr6 in_eclr7 in_eclr8 in_eclr9 in_eclr10 in_eclr11
 + in_eclr12 in_eclr13 in_eclr14 in_eclr15 ]
-+ [ d_clk d_rstn d_pd d_flag0 d_flag1 d_flag2 d_flag3 d_flag4 d_flag5
++ [ d_clk d_rstn d_cen d_pd d_flag0 d_flag1 d_flag2 d_flag3 d_flag4 d_flag5
 + d_flag6 d_flag7 d_flag8 d_flag9 d_flag10 d_flag11 d_flag12 d_flag13
 + d_flag14 d_flag15 d_eclr0 d_eclr1 d_eclr2 d_eclr3 d_eclr4 d_eclr5 d_eclr6
 + d_eclr7 d_eclr8 d_eclr9 d_eclr10 d_eclr11 d_eclr12 d_eclr13 d_eclr14
@@ -68,7 +69,7 @@ AIN [ in_clk in_rstn in_pd in_flag0 in_flag1 in_flag2 in_flag3
 * Icarus model
 * ----------------------------------------------------------------------------
 * delay stands for clock-to-output of a register, because the RTL has none.
-ACORE [ d_clk d_rstn d_pd d_flag0 d_flag1 d_flag2 d_flag3 d_flag4
+ACORE [ d_clk d_rstn d_cen d_pd d_flag0 d_flag1 d_flag2 d_flag3 d_flag4
 + d_flag5 d_flag6 d_flag7 d_flag8 d_flag9 d_flag10 d_flag11 d_flag12 d_flag13
 + d_flag14 d_flag15 d_eclr0 d_eclr1 d_eclr2 d_eclr3 d_eclr4 d_eclr5 d_eclr6
 + d_eclr7 d_eclr8 d_eclr9 d_eclr10 d_eclr11 d_eclr12 d_eclr13 d_eclr14

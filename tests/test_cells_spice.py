@@ -30,7 +30,7 @@ LIBRARY = """
 
 def netlist():
     """Ports as Yosys writes them; ERR0 is a register, every other output an inverter."""
-    ports = {"clk": [2], "rstn": [3], "pd": [5],
+    ports = {"clk": [2], "rstn": [3], "cen": [4], "pd": [5],
              "flag": list(range(10, 26)), "eclr": list(range(30, 46)),
              "byp": [50], "arm": [51], "clr": list(range(60, 76)),
              "pdref": [52], "ready": [53], "err": list(range(80, 96))}
@@ -45,7 +45,7 @@ def netlist():
     for bit in [50, 51, 52, 53] + list(range(60, 76)) + list(range(81, 96)):
         module["cells"][f"inverter{bit}"] = {
             "type": "sg13g2_inv_1", "port_directions": {"A": "input", "Y": "output"},
-            "connections": {"A": [30], "Y": [bit]}}
+            "connections": {"A": [4], "Y": [bit]}}
     return {"modules": {"sequencer": module}}
 
 
@@ -60,13 +60,13 @@ def test_pin_orders_join_continuations():
 def test_subcircuit_pin_order_and_cells():
     lines, cells = cells_spice.write_subcircuit(netlist(), orders())
     header = lines[0].split()
-    assert header[:5] == [".subckt", "sequencer", "CLK", "RSTN", "PD"]
-    assert header[5] == "FLAG0" and header[20] == "FLAG15" and header[21] == "ECLR0"
-    assert header[37:41] == ["BYP", "ARM", "PDREF", "READY"]
-    assert header[41] == "CLR0" and header[57] == "ERR0"
+    assert header[:6] == [".subckt", "sequencer", "CLK", "RSTN", "CEN", "PD"]
+    assert header[6] == "FLAG0" and header[21] == "FLAG15" and header[22] == "ECLR0"
+    assert header[38:42] == ["BYP", "ARM", "PDREF", "READY"]
+    assert header[42] == "CLR0" and header[58] == "ERR0"
     assert header[-2:] == ["VDD", "VSS"]
-    assert len(header) == 2 + 71 + 2
-    # the 35 inverters on ECLR0 take a tree of five buffers
+    assert len(header) == 2 + 72 + 2
+    # the 35 inverters on CEN take a tree of five buffers
     assert cells == 1 + 35 + 36 + 5
 
 
@@ -97,10 +97,10 @@ def loads(lines):
 
 def test_high_fanout_net_takes_a_buffer_tree():
     lines, _ = cells_spice.write_subcircuit(netlist(), orders())
-    tree = [line for line in lines if line.startswith("XTREE_ECLR0_")]
+    tree = [line for line in lines if line.startswith("XTREE_CEN_")]
     assert len(tree) == 5
-    assert all(line.endswith("sg13g2_buf_2") and " ECLR0 " in line for line in tree)
-    assert loads(lines)["ECLR0"] == 5
+    assert all(line.endswith("sg13g2_buf_2") and " CEN " in line for line in tree)
+    assert loads(lines)["CEN"] == 5
     assert max(loads(lines).values()) <= cells_spice.MAX_FANOUT
 
 

@@ -14,6 +14,7 @@ VSEQ   vseq    0  {vdd}
 * because the cells take about 20 minutes for 600 ns.
 VCLK   clk_src 0  PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
 VRSTN  rstn_src 0 PWL(0 0 22n 0 22.1n {vdd})
+VCEN   cen_src 0  PWL(0 {vdd} 178n {vdd} 178.1n 0 188n 0 188.1n {vdd} 218n {vdd} 218.1n 0 228n 0 228.1n {vdd})
 VPD    pd_src  0  PWL(0 0 407n 0 407.1n {vdd} 457n {vdd} 457.1n 0)
 VFLAG3 flag3_src 0 PWL(0 0 200n 0 200.1n {vdd} 250n {vdd} 250.1n 0)
 VFLAG12 flag12_src 0 PWL(0 0 300n 0 300.1n {vdd} 350n {vdd} 350.1n 0)
@@ -22,6 +23,7 @@ VLOW   low     0  0
 
 XBCLK  clk_buf clk_src  vdd 0 sg13g2_buf_1
 XBRSTN rstn    rstn_src vdd 0 sg13g2_buf_1
+XBCEN  cen     cen_src  vdd 0 sg13g2_buf_1
 XBPD   pd      pd_src   vdd 0 sg13g2_buf_1
 XBF3   flag3   flag3_src vdd 0 sg13g2_buf_1
 XBF12  flag12  flag12_src vdd 0 sg13g2_buf_1
@@ -34,7 +36,7 @@ XGATE  clk     clk_buf pd vdd 0 sg13g2_or2_1
 * ----------------------------------------------------------------------------
 * Sequencer, each output loaded by a buffer input and 10 fF
 * ----------------------------------------------------------------------------
-XSEQ clk rstn pd low_buf low_buf low_buf flag3 low_buf low_buf low_buf
+XSEQ clk rstn cen pd low_buf low_buf low_buf flag3 low_buf low_buf low_buf
 + low_buf low_buf low_buf low_buf low_buf flag12 low_buf low_buf low_buf
 + low_buf low_buf low_buf eclr3 low_buf low_buf low_buf low_buf low_buf
 + low_buf low_buf low_buf low_buf low_buf low_buf low_buf byp arm pdref ready
@@ -124,15 +126,17 @@ let half = 0.5 * v(vseq)[0]
 * wake from reset: edge at 45 ns, ready 12 edges later
 meas tran ready_ns when v(ready)=$&half rise=1
 meas tran pdref_fall_ns when v(pdref)=$&half fall=1
-* bypass opens at the falling edge before ready
+* first idle cycle opens the bypass, accesses close it
 meas tran byp_open_ns when v(byp)=$&half fall=1
+meas tran byp_access_ns when v(byp)=$&half rise=1 td=170n
+meas tran clk_access_ns when v(clk)=$&half rise=1 td=184n
 * flag in column 3
 meas tran err3_ns when v(err3)=$&half rise=1
 meas tran clr3_ns when v(clr3)=$&half rise=1 td=100n
 
-let byp_lead_ns = (ready_ns - byp_open_ns) * 1e9
+let byp_delay_ps = (byp_access_ns - clk_access_ns) * 1e12
 let ready_ns_at = ready_ns * 1e9
-print ready_ns_at pdref_fall_ns byp_open_ns byp_lead_ns err3_ns clr3_ns
+print ready_ns_at pdref_fall_ns byp_open_ns byp_delay_ps err3_ns clr3_ns
 meas tran active_ua avg i(vseq) from=170n to=240n
 let active_uw = -active_ua * v(vseq)[0] * 1e6
 print active_uw

@@ -19,6 +19,7 @@ module sequencer_reset_tb;
     logic [CASES-1:0]   clk;
     logic [CASES-1:0]   rstn;
     logic [CASES-1:0]   pd;
+    logic [CASES-1:0]   cen;
     logic [COLUMNS-1:0] flag [CASES];
     logic [COLUMNS-1:0] eclr [CASES];
     logic [CASES-1:0]   clock_on;
@@ -32,6 +33,7 @@ module sequencer_reset_tb;
         sequencer dut (
             .clk   (clk[k]),
             .rstn  (rstn[k]),
+            .cen   (cen[k]),
             .pd    (pd[k]),
             .flag  (flag[k]),
             .eclr  (eclr[k]),
@@ -77,6 +79,7 @@ module sequencer_reset_tb;
     initial begin
         clock_on = 3'b011;
         pd       = 3'b010;
+        cen      = '1;
         rstn     = 'x;
         for (int k = 0; k < CASES; k++) begin
             flag[k] = k == 2 ? '0 : '1;
@@ -96,6 +99,7 @@ module sequencer_reset_tb;
         repeat (40) begin
             @(posedge clk_source);
             #3.0;
+            cen[0]  = $random(seed);
             eclr[0] = $random(seed);
             flag[0] = $random(seed) & $random(seed) & $random(seed);
         end

@@ -18,6 +18,7 @@ module sequencer_tb;
     logic               clk_source = 1'b0;
     logic               clk;
     logic               rstn;
+    logic               cen  = 1'b1;
     logic               pd   = 1'b0;
     logic [COLUMNS-1:0] eclr = '0;
     logic [COLUMNS-1:0] set_pulse = '0;
@@ -34,6 +35,7 @@ module sequencer_tb;
     sequencer dut (
         .clk   (clk),
         .rstn  (rstn),
+        .cen   (cen),
         .pd    (pd),
         .flag  (flag_state),
         .eclr  (eclr),
@@ -61,7 +63,7 @@ module sequencer_tb;
     // Reference model
     // ------------------------------------------------------------------------
     // Cycle-based. Each column walks phases 0 (idle), 1 (clear), 2 and 3
-    // (settle) and 4 (recheck). BYP is updated at the falling edge.
+    // (settle) and 4 (recheck).
     int                 model_reset_edges;
     bit                 model_awake;
     int                 model_cycles;
@@ -153,15 +155,11 @@ module sequencer_tb;
             model_awake = 1;
             model_pdref = 0;
             model_ready = model_cycles >= WAKE_EDGES;
+            model_byp   = !model_ready || !cen;
         end
 
         if (model_reset_edges < 2)
             model_reset_edges++;
-    endtask
-
-    task automatic model_falling_edge();
-        if (!pd && !model_resetting())
-            model_byp = !(model_awake && model_cycles + 1 >= WAKE_EDGES);
     endtask
 
     initial model_reset();
@@ -179,10 +177,6 @@ module sequencer_tb;
     always @(posedge clk)
         if (rstn === 1'b1)
             model_edge();
-
-    always @(negedge clk)
-        if (rstn === 1'b1)
-            model_falling_edge();
 
     // ------------------------------------------------------------------------
     // Comparison
@@ -334,6 +328,7 @@ module sequencer_tb;
     endtask
 
     task automatic drain(int count);
+        cen  = 1'b1;
         eclr = '0;
         edges(count);
         #3.0;
@@ -368,7 +363,6 @@ module sequencer_tb;
     endtask
 
     task automatic case_wake_timing();
-        bit  opened;
         int  count;
         real wake_time;
         real ready_time;
@@ -386,16 +380,9 @@ module sequencer_tb;
         while (ready !== 1'b1 && count < 30) begin
             if (byp !== 1'b1 || arm !== 1'b0)
                 fail("bypass open or armed before ready");
-            @(negedge clk);
-            #0.5;
-            opened = byp === 1'b0;
             @(posedge clk);
             count++;
             #1.0;
-            if (opened && ready !== 1'b1)
-                fail("ready did not rise at the edge after the bypass opened");
-            if (!opened && ready === 1'b1)
-                fail("ready rose before the bypass opened");
         end
         ready_time = $realtime - 1.0;
         if (count != WAKE_EDGES)
@@ -408,25 +395,28 @@ module sequencer_tb;
             fail("arm low once ready");
     endtask
 
-    // The timing block closes the bypass for accesses, so BYP stays low
-    // across the close 0.5 ns after the edge and the reopening at the fall.
-    task automatic case_bypass_open_once_ready();
+    task automatic case_access_idle();
+        logic sampled;
         for (int i = 0; i < 40; i++) begin
+            at_input_time();
+            cen = (i % 3 == 1) || (i % 7 == 2) ? 1'b0 : 1'b1;
+            sampled = cen;
             @(posedge clk_source);
-            #0.5;
-            if (byp !== 1'b0 || arm !== 1'b1)
-                fail($sformatf("byp %b, arm %b after the edge once ready", byp, arm));
-            @(negedge clk_source);
-            #0.5;
-            if (byp !== 1'b0 || arm !== 1'b1)
-                fail($sformatf("byp %b, arm %b after the fall once ready", byp, arm));
+            #1.0;
+            if (byp !== !sampled)
+                fail($sformatf("byp %b after cen %b", byp, sampled));
+            if (arm !== 1'b1)
+                fail("arm fell during an access");
         end
+        cen = 1'b1;
     endtask
 
     task automatic case_power_down();
         bit [COLUMNS-1:0] kept;
 
         // held flag from just before power-down, reported after wake
+        at_input_time();
+        cen = 1'b0;
         @(posedge clk_source);
         strike(5, 0.5, 1.0);
         #1.0;
@@ -434,6 +424,7 @@ module sequencer_tb;
         #0.1;
         if (byp !== 1'b1 || arm !== 1'b0 || pdref !== 1'b1 || ready !== 1'b0)
             fail("power-down forcing");
+        cen = 1'b1;
         kept = err;
         edges(10);
         if (flag_state[5] !== 1'b1)
@@ -588,6 +579,7 @@ module sequencer_tb;
     task automatic case_random(int cycles);
         for (int i = 0; i < cycles; i++) begin
             at_input_time();
+            cen  = random_below(2);
             eclr = '0;
             if (random_below(20) == 0)
                 eclr[random_below(COLUMNS)] = 1'b1;
@@ -595,6 +587,7 @@ module sequencer_tb;
                 strike(random_below(COLUMNS), 0.55 + random_below(90) / 10.0,
                        0.5 + random_below(60) / 10.0);
             if (random_below(250) == 0) begin
+                cen = 1'b1;
                 enter_power_down();
                 edges(3 + random_below(15));
                 leave_power_down();
@@ -611,7 +604,7 @@ module sequencer_tb;
         edges(1);
         case_reset_with_flags_set();
         case_wake_timing();
-        case_bypass_open_once_ready();
+        case_access_idle();
         case_power_down();
         case_two_columns();
         case_clear_race(1);
