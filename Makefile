@@ -22,8 +22,16 @@ build: sequencer-vvp sequencer-cells
 # ----------------------------------------------------------------------------
 # One bench at one corner
 # ----------------------------------------------------------------------------
-strike pattern wake: build
+pattern wake: build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS) --out build/sim/$@
+
+# The case classes are printed even when a row is missed, and the target then
+# fails with signoff's status.
+strike: build
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS) --out build/sim/$@ || status=$$?; \
+	grep -h '^class ' build/sim/$@/spec/$@/*/run.log || { echo "strike: no case class printed" >&2; status=1; }; \
+	exit $$status
 
 mc:
 	$(SIGNOFF) sim $(CONFIG) mc --corner $(CORNER) -j $(JOBS) --out build/sim/mc
@@ -36,8 +44,6 @@ model:
 # ----------------------------------------------------------------------------
 # Drawn column
 # ----------------------------------------------------------------------------
-# The extraction stops while the schematic and the layout differ, so the
-# rail figures are printed only from a matching column.
 core:
 	$(KLAYOUT_PYTHON) layout/column.py build/gds
 

@@ -19,7 +19,8 @@ VA2    a2s    0  pwl(0n 0 24n 0 24.1n {vdd} 34n {vdd} 34.1n 0 44n 0 44.1n {vdd} 
 VA3    a3s    0  pwl(0n 0 24n 0 24.1n {vdd} 34n {vdd} 34.1n 0 44n 0 44.1n {vdd} 54n {vdd} 54.1n 0 64n 0 64.1n {vdd} 84n {vdd} 84.1n 0)
 VD     ds     0  pwl(0n 0 14n 0 14.1n {vdd} 24n {vdd} 24.1n 0 64n 0 64.1n {vdd})
 VREADY readys 0  {vdd}
-VBYPS  bypss  0  0
+* the sequencer's bypass output, registered from CEN at each edge
+VBYPS  bypss  0  pwl(0 0 15.3n 0 15.4n {vdd} 95.3n {vdd} 95.4n 0)
 VPD    pds    0  0
 VARM   arms   0  {vdd}
 VCLR   clrs   0  0

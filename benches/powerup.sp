@@ -19,6 +19,8 @@ VCLK   clks   0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
 VRSTN  rstns  0 PWL(0 0 {trst} 0 {trst+100p} {vdd})
 VPD    pds    0 PWL(0 {vdd} {tpd} {vdd} {tpd+100p} 0)
 VLO    lo     0 0
+* no access is requested
+VCEN   cen    0 {vdd}
 XBCLK  clk    clks   vbench 0 sg13g2_buf_1
 XBRSTN rstn   rstns  vbench 0 sg13g2_buf_1
 XBPD   pd     pds    vbench 0 sg13g2_buf_1
@@ -30,7 +32,7 @@ XCLKBUF  clki clkg vdd 0   sg13g2_buf_8
 * ----------------------------------------------------------------------------
 * Sequencer, reference, sensors and flag latches
 * ----------------------------------------------------------------------------
-XSEQ clki rstn pd
+XSEQ clki rstn cen pd
 + flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 flag8 flag9 flag10 flag11 flag12 flag13 flag14 flag15
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + byps arms pdref ready

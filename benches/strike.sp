@@ -64,19 +64,19 @@ XBPD   pdref pdref0 vbench 0 sg13g2_buf_1
 * sequencer timing from an access edge and from the rise of PD, which comes
 * pd_after_edge after a rising clock edge. The access edges are those of the
 * timing block in the access bench at 1.32, 1.2 and 1.08 V (fast_hot,
-* typical, and the mean of sf_cold and fs_hot). At PD entry ARM falls with
-* the shortest power-down delay of the supply's corners, and the hold ends
-* as after an access, later.
+* typical, and the mean of sf_cold and fs_hot). The bypass opens after the
+* sequencer's own bypass output falls at the next edge. At PD entry the hold
+* ends with the shortest power-down delay of the supply's corners.
 .param tper=10n
 .param fast={vdd > 1.3}
 .param slow={vdd < 1.1}
-.param access_hold_on={fast ? 0.34n : slow ? 0.60n : 0.46n}
-.param access_bypass_close={fast ? 0.58n : slow ? 0.93n : 0.71n}
-.param access_hold_off={fast ? 7.22n : slow ? 7.7n : 7.26n}
-.param access_bypass_open={fast ? 5.59n : slow ? 5.95n : 5.74n}
-.param pd_hold_on={fast ? 0.25n : slow ? 0.4n : 0.3n}
-.param pd_bypass_close={fast ? 0.5n : slow ? 0.75n : 0.6n}
-.param pd_hold_off={fast ? 6.6n : 6.9n}
+.param access_hold_on={fast ? 0.28n : slow ? 0.49n : 0.38n}
+.param access_bypass_close={fast ? 0.54n : slow ? 0.86n : 0.66n}
+.param access_hold_off={fast ? 5.29n : slow ? 5.50n : 5.40n}
+.param access_bypass_open={fast ? 10.6n : slow ? 10.95n : 10.75n}
+.param pd_hold_on={fast ? 0.2n : slow ? 0.35n : 0.25n}
+.param pd_bypass_close={fast ? 0.46n : slow ? 0.7n : 0.53n}
+.param pd_hold_off={fast ? 5.0n : 5.3n}
 .param pd_arm_off={fast ? 5.4n : 5.7n}
 .param pd_after_edge=2n
 .csparam tper=tper

@@ -59,7 +59,7 @@ XROWDEC AQ0 AQ1 AQ2 AQ3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 * Sequencer and sensor controls
 * ----------------------------------------------------------------------------
 * the bench supplies the sequencer: d_cosim wrapper or synthesised kit cells
-XSEQ CLKI RSTN PDL FLAG0 FLAG1 FLAG2 FLAG3 FLAG4 FLAG5 FLAG6 FLAG7 FLAG8
+XSEQ CLKI RSTN CEN PDL FLAG0 FLAG1 FLAG2 FLAG3 FLAG4 FLAG5 FLAG6 FLAG7 FLAG8
 + FLAG9 FLAG10 FLAG11 FLAG12 FLAG13 FLAG14 FLAG15 ECLR0 ECLR1 ECLR2 ECLR3
 + ECLR4 ECLR5 ECLR6 ECLR7 ECLR8 ECLR9 ECLR10 ECLR11 ECLR12 ECLR13 ECLR14
 + ECLR15 BYPS ARMS PDREF READY CLR0 CLR1 CLR2 CLR3 CLR4 CLR5 CLR6 CLR7 CLR8

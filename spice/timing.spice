@@ -81,22 +81,8 @@ XMPHO1      HOLDI  ACCB   VDD    VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p 
 XMPHO2      HOLDI  PDHB   VDD    VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XMNHO1      HOLDI  ACCB   HOS    VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XMNHO2      HOS    PDHB   VSS    VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
-* HOLD = HOLDI + HOLDI delayed: it rises with HOLDI and falls about a
-* nanosecond after the bypass has opened, so the mirror gate still holds its
-* hold bias while the rail is released. Released first, the gate took on the
-* follower's closed-rail level and drained VSSV far below its hold point.
-XMPHD1      HDA    HOLDI  VDD    VDD sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMNHD1      HDA    HOLDI  VSS    VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u
-XMPHD2      HDB    HDA    VDD    VDD sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMNHD2      HDB    HDA    VSS    VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u
-XMPHD3      HDC    HDB    VDD    VDD sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMNHD3      HDC    HDB    VSS    VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u
-XMPHD4      HDD    HDC    VDD    VDD sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMNHD4      HDD    HDC    VSS    VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u
-XMPHN1      HNS    HOLDI  VDD    VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.580p as=0.580p pd=4.58u ps=4.58u
-XMPHN2      HOLDN  HDD    HNS    VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.580p as=0.580p pd=4.58u ps=4.58u
-XMNHN1      HOLDN  HOLDI  VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMNHN2      HOLDN  HDD    VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMPHN       HOLDN  HOLDI  VDD    VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.290p as=0.290p pd=2.58u ps=2.58u
+XMNHN       HOLDN  HOLDI  VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * 16 columns of hold switches and HOLDB inverters, about 100 fF
 XMPHD       HOLD   HOLDN  VDD    VDD sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.160p as=1.160p pd=8.58u ps=8.58u
 XMNHD       HOLD   HOLDN  VSS    VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.580p as=0.580p pd=4.58u ps=4.58u

@@ -6,8 +6,8 @@ its sixteen 6T cells on a pair of virtual rails, and a built-in current sensor
 sits in each rail. A particle strike that flips a holding cell draws a pulse of
 charge from one of the rails, the sensor in that rail trips, and the column's
 flag latch is set without a read. The sequencer carries the flag into a sticky
-ERR bit. During accesses and in power-down a bypass ties both rails to the
-supplies and no strike is watched.
+ERR bit. A bypass ties both rails to the supplies around the wordline of each
+access and in power-down, and no strike is watched while it is closed.
 
 ## 1 Block diagram
 
@@ -15,14 +15,14 @@ supplies and no strike is watched.
             CLK  PD          A[3:0] D[15:0] CEN WEN         ECLR[15:0] RSTN
              |    |               |                              |
           CLK OR PD ----------> 22 input registers          +-----------+
-             |                    |                         | sequencer |--> READY, ERR[15:0]
-             |              timing (replica bitline)        |  (RTL)    |
-             |              row decoder, 16 wordlines       +-----------+
-             |                    |                   BYP ARM |  ^ FLAG   | PDREF
-             v                    v                           v  |        v
+             |    |               |                         | sequencer |--> READY, ERR[15:0]
+             |    |         timing: replica bitline,        |  (RTL)    |
+             |    +-------> hold pulse, bypass request, --->+-----------+
+             |              PD delay (PDL)     BYPS, ARM, CLR |  ^ FLAG   | PDREF
+             |              row decoder, 16 wordlines         v  |        v
    +------------------------------------------------------+   reference
-   | column x16:  VDD --[bics_vdd]-- VDDV                  |  (beta multiplier,
-   |              16 x 6T cells, precharge, write driver,  |   VBN, VBP to 32
+   | column x16:  VDD --[bics_vdd]-- VDDV   HOLD, BYP     |  (beta multiplier,
+   |              16 x 6T cells, precharge, write driver, |   VBN, VBP to 32
    |              StrongARM sense amplifier --> Q          |   sensors)
    |              VSS --[bics_vss]-- VSSV                  |
    |              SETN, SETP --> flag latch --> FLAG       |
@@ -33,6 +33,18 @@ The blocks are hand-written SPICE subcircuits in spice/, one a file. ECLR is a
 16-bit port, and each bit clears only its own ERR bit. The sequencer is
 SystemVerilog in rtl/. It runs in ngspice through d_cosim in the
 whole-macro benches, and as synthesised kit cells in the power bench.
+
+Each access is bracketed by two lines from the timing block. HOLD rises from
+the registered CE and opens a switch between each sensor's follower and its
+mirror gate, so a detection under way at the access edge finishes on the gate
+where the strike left it. BYP closes the bypass 0.2 to 0.4 ns later and
+before the wordline, which waits for it, and opens it again after the falling
+clock edge. HOLD falls about 1.5 ns after that. At PD entry the same pulse is
+made from PD, and the sequencer sees PD only after the PD delay (5 to 8 ns),
+so ARM and PDREF follow the hold. The sequencer's own bypass output holds the
+rails on the supplies only in reset, power-down and the wake count. Each
+column also closes its own bypass for about 3 ns when its FLAG rises, which
+brings back a rail that a large strike has pumped past its supply.
 
 ## 2 Results
 
