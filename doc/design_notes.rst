@@ -1004,3 +1004,165 @@ current (SETN 0.023 V, trip margin 0), while its phase margin and hold drop
 are met. At ss, 1.32 V and -40 C the reference's pMOS bias unit settles
 203.2 ns after PDREF falls, against the specification's 200 ns. Neither is
 mended yet.
+
+4.26 Mirror gate held across the bypass close
+---------------------------------------------
+A flip in the last nanoseconds of an idle cycle was lost because the bypass
+closed a few hundred picoseconds after the access edge, and the closing edge
+reached the mirror gate before the sensor had tripped (4.20). The first try
+at a hold cut the replica's source and the bleed, so GF floated over long
+closures (4.15). Each sensor now has a transmission gate between the
+follower output (GR) and the mirror gate (GM), opened by HOLD. The ground
+side's coupling capacitor and both step capacitors stay on the follower side,
+so a bypass edge never reaches a held gate. The gate is n and p of equal
+width (1 um on the supply side, 2 um on the ground side with the cascode's
+gate on GM), which cancels most of its charge kick, and its on-resistance is
+about 2 kOhm at slow_cold against 20 to 50 fF of mirror gate. The stability
+bench opens the loop behind the switch and gives 81.5 to 87.9 degrees at the
+five corners (`signoff sim`, stability, each corner, on commit "Sensor hold
+drop row and a planted bleed-length fault").
+
+HOLD is one line from the timing block to the 16 columns, each of which makes
+its own HOLDB. It rises from the registered CE at an access edge and falls at
+the falling clock edge, and at PD entry it rises from PD and lasts for the
+power-down delay (4.28). It is never high over a long closure, because the
+sequencer's own bypass in reset, power-down and wake comes with HOLD low, and
+the gate rejoins the follower about 5 ns before an access's bypass opens.
+
+4.27 Bypass closed after the hold and before the wordline
+---------------------------------------------------------
+The sequencer's registered BYP closed the bypass at the access edge, and
+nothing ordered it against the hold or the wordline. The timing block now
+makes the bypass request, BYPR = HOLDI + PDL + BYPS, six gate delays behind
+HOLDI against two for HOLD, so the bypass closes after the hold is raised.
+BYPS, the sequencer's own output, is high from each access edge to the next
+edge and while the macro is not ready, so the bypass stays closed across
+back-to-back accesses and opens after the next edge, as before. The wordline
+window takes BYP back from the line as a fourth input, so no wordline rises
+before the bypass is closed. The edges after the clock, from the access bench
+on the commit "Fallback: the access bypass stays closed to the next edge", are
+given below (the bypass opens after the next edge, outside this bench's
+window).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - HOLD rises (ns)
+     - BYP closes (ns)
+     - Wordline (ns)
+     - HOLD falls (ns)
+     - Read access (ns)
+   * - typical
+     - 0.38
+     - 0.66
+     - 0.97
+     - 5.40
+     - 1.29
+   * - slow_cold
+     - 0.60
+     - 0.96
+     - 1.45
+     - 5.62
+     - 2.00
+   * - fast_hot
+     - 0.28
+     - 0.54
+     - 0.77
+     - 5.29
+     - 1.00
+
+The bypass closes 0.54 ns after the edge at fast_hot, so a strike that starts
+at the edge has delivered most of its charge through the sensor by then. Read
+access grows from 0.75, 1.03 and 1.69 ns to 1.00, 1.29 and 2.00 ns, because
+the wordline waits for the bypass. A first version with the bypass inverters
+on a shared BYPB line and no slow pair closed at 0.456 ns at fast_hot and
+read in 2.20 ns at slow_cold. Each column now makes its own BYPB (4.30), so
+the line is gone.
+
+4.28 ARM and PDREF after the hold at PD entry
+---------------------------------------------
+The sequencer dropped ARM and raised PDREF as soon as PD rose, so a flip up to
+3 ns before PD lost its set (4.20). The sequencer now sees PDL, a copy of PD
+delayed by two long-channel stages, one limited by an nMOS and one by a pMOS,
+each loading a 2.8 um MIM. The delay from PD's rise is 5.0, 5.3, 7.3, 5.3 and
+8.1 ns at ff 1.32 V 125 C, tt, ss 1.08 V -40 C, sf and fs (block deck of the
+delay alone, outside the project), and PDL follows PD's fall within 0.7 ns.
+The bypass closes on PD 0.3 ns after HOLD through BYPR, and PDL keeps it
+closed until the sequencer's own BYP takes over.
+
+4.29 Flag latches cleared at reset whatever the ramp
+----------------------------------------------------
+The flag latch cleared only on a CLR edge, so with a 20 ns supply ramp every
+latch came up set and stayed set (4.10). While ARM is low no set can reach
+the latch, so the clear now acts on CLR's level when ARM is low and only on
+its first few hundred picoseconds when ARM is high. Reset holds ARM low and
+CLR high, which clears every latch however slowly the supply comes up. The
+power-up bench (the sequencer, the reference and 16 sensor pairs with their
+flag latches on estimated rail loads) reads no FLAG or ERR bit high after the
+wake count for ramps of 2 ns, 20 ns and 1 us at typical and slow_cold
+(`signoff sim`, powerup, on the commit "Fallback: the access bypass stays
+closed to the next edge"). The co-simulated sequencer does not survive a
+reset between transients, so the bench runs one ramp a run. Its first version with 55 nA of rail leakage tripped
+every sensor after READY, which was the load, not the latch.
+
+4.30 Column bypass after a flag
+-------------------------------
+A 300 fC strike drives its node past the rail and pumps the other virtual
+rail beyond its supply (VDDV reached 1.72 V at slow_cold, review finding T2),
+where the clamps leave it for tens of ns and it absorbs the next flip in the
+column. Each column now makes its own bypass drive, BYPC = BYP + FLAG.FDB,
+where FDB is FLAG inverted and delayed by a long nMOS into a 3 x 3 um MIM.
+When FLAG rises, the column's bypass closes for 2.8 to 4.3 ns (ff 1.32 V
+125 C to fs 1.08 V 125 C, block deck outside the project), which puts both
+rails back on their supplies within a nanosecond, and the usual opening step
+follows. A flip inside that window finds the flag already set, which reports
+it. In a probe of the strike bench at typical (300 fC on a node storing 1,
+then 300 fC on a node storing 0 70 ns later), VSSV went from -0.53 V back to
+0 V 2 ns after FLAG rose. The ground side's follower node, pulled to -0.33 V
+through the coupling capacitor, recovered only to -0.08 V, and the ground
+rail then took about 55 ns to return to its hold point, so a ground-side
+flip in that time can still be missed.
+
+4.31 Bypass opened at the falling clock edge, set aside
+-------------------------------------------------------
+The plan opens the bypass at the falling edge of every access cycle, so that
+the rails settle for half a cycle before the next idle cycle. It was built
+(the sequencer lost CEN and drove BYP only while not ready, and the timing
+block opened the bypass after HOLDI fell) and run in three variants of the
+hold's end, all on the strike bench with the edges of the access bench, and
+on the pattern bench (`signoff sim`, one thread a run, working copies of the
+branch that carried it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold ends
+     - Strike missed (typ / slow_cold / fast_hot / sf_cold / fs_hot)
+     - Stuck flags (typ)
+     - Pattern false flags (typ / slow_cold / sf_cold)
+   * - 0.3 ns before the opening
+     - 22 / not run / 34 / not run / 42
+     - 0
+     - 31 / 32 / 32
+   * - 0.35 ns after it
+     - 0 / not run / 20 / not run / 50
+     - 36
+     - 32 / 32 / not run
+   * - 1.6 ns after it
+     - 0 / 7 / 19 / 4 / 50
+     - 36
+     - 32 / 32 / not run
+
+Every variant set all 16 flags in the pattern at typical and the cold
+corners, and none at fast_hot or fs_hot. In back-to-back accesses the bypass
+then opened for about 4 ns between two closes. The opening step left the
+supply side's mirror gate about 11 mV below its hold value at typical, and
+SETN sagged to 0.62 to 0.72 V before the next close (access bench with a
+settled start and a clear, typical). This is finding 14 of the plan's second
+review: a step that does not scale with the hold drop overshoots at the cold
+corners. Released after the opening, the hold also kept a gate that a strike
+just before the edge had disturbed, and the flag came back after the clear
+(the stuck flags). Until the step lands near the hold point at every corner
+(the common-mode reference of the plan, or a step that scales with the hold
+drop), the bypass stays closed to the next edge.

@@ -287,11 +287,11 @@ rebuilt sensors.
      - Covered by, status
    * - 13
      - A flip just before an access edge is lost when the bypass closes.
-     - Mirror gate held across the close. Tried and set aside, because the
-       held gate floats over long closures (design notes 4.15).
-     - strikes 6 to 0 ns before an access edge and before PD, every corner.
-       Open: flips at 0 ns before an access edge are missed at every corner,
-       and flips up to 3 ns before PD, because ARM falls with BYP.
+     - Mirror gate held across the close by a switch between follower and
+       mirror gate, for an access's high clock phase or the PD delay only
+       (design notes 4.26).
+     - strikes 6 to 0.1 ns before an access edge and before PD, every corner.
+       See T9 of section 5.
    * - 14
      - A capacitive step alone cannot land the rail at hold at every corner.
      - Step for gain, common-mode reference for accuracy.
@@ -310,3 +310,142 @@ rebuilt sensors.
      - Sub-critical strikes in three neighbours lift the common-mode mean.
      - Clamped share of the common-mode line.
      - Open, with the common-mode reference.
+
+5 Review of the rebuilt sensors and the drawn column
+====================================================
+
+The rebuilt sensors and the drawn column were simulated by a reviewer who had
+no part in them, on clones of the project, with cases that the benches had
+not been tuned on. The table below gives each finding, the fix, the case that
+covers it and whether that case passes. Status refers to the runs named in
+the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 30 38
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - T1
+     - Every p-diffusion strike on QB injected nothing, because an equality
+       test in a B-source reads 0 for 3, 6 and 7 in ngspice 45.
+     - Mode tests written as abs(ms-k) < 0.5. The strike bench integrates
+       every source over its window and withholds its figures when one
+       delivers other than its charge within 1% (design notes 4.24).
+     - strike bench, every run. Passes: no source was named in any run.
+   * - T2
+     - A flip 2 to 15 ns after the clear that follows a 300 fC strike is
+       missed, because the strike pumps the other rail past its supply.
+     - The column closes its own bypass for about 3 ns when its FLAG rises
+       (design notes 4.30).
+     - strike bench, paired cases 2, 5, 15 and 40 ns after the clear, every
+       corner. Open: the paired cases miss 1, 4, 0, 4 and 3 flips at typical,
+       slow_cold, fast_hot, sf_cold and fs_hot (`signoff sim`, strike,
+       five corners, at "Fallback: the access bypass stays closed to the
+       next edge"), ground-side flips while the ground rail settles after
+       the column's own bypass pulse.
+   * - T3
+     - Late sets after non-flipping strikes survive a clear.
+     - Project row strike_stuck_flags.
+     - strike bench, every corner. Open: 9 stuck flags at sf_cold, none at the other corners, in the
+       same runs.
+   * - T4
+     - The drawn column does not tile.
+     - Column at the bit cell's pitch (plan section 8).
+     - Open, with the next stage of the work (signoff/pending, column-layout).
+   * - T5
+     - Strike and access rows run on estimated wire loads.
+     - The macro on the extracted column.
+     - Open, as T4.
+   * - T6
+     - The layout script is a generic placer.
+     - A placement script with fixed coordinates.
+     - Open, as T4.
+   * - T7
+     - Sensor matching in the layout.
+     - Interdigitated mirrors, unit bleed and sink, guard rings.
+     - Open, as T4.
+   * - T8
+     - make rails prints 0 fF on an RC extraction.
+     - A measurement that finds no rail capacitor fails.
+     - Open, as T4.
+   * - T9
+     - Strikes just before an access edge or PD are missed.
+     - HOLD opens a switch between each sensor's follower and its mirror gate
+       before the bypass moves, the bypass closes 0.54 ns or more after the
+       edge and before the wordline, and ARM and PDREF follow a 5 to 8 ns PD
+       delay (design notes 4.26 to 4.28).
+     - strike bench, 6 to 0.1 ns before an access edge and before PD, every
+       corner. Open: flips before an access edge are missed 8, 3, 16, 7 and 8
+       times and before PD 7, 1, 16, 2 and 8 times at the five corners in
+       the same runs. Of the 145 misses of all classes, 134 are ground-side
+       flips, lost because the ground rail is still settling from
+       the last opening (design notes 4.31).
+   * - T10
+     - Second flips before the first clear count as missed.
+     - The flagged rule of the plan's section 7 (design notes 4.24).
+     - strike bench, pairs 20 and 40 ns after a 300 fC strike. Passes at fast_hot. The pair 40 ns after its first lands between
+       capture and clear and is missed once at typical, sf_cold and
+       fs_hot in the same runs.
+   * - T11
+     - With a 20 ns supply ramp every flag latch comes up set.
+     - The latch clears on CLR's level while ARM is low (design notes 4.29).
+     - powerup bench, ramps of 2 ns, 20 ns and 1 us, typical and slow_cold.
+       Passes: no FLAG or ERR bit high at any ramp at typical and
+       slow_cold (`signoff sim`, powerup, on the same commit).
+   * - T12
+     - CI took 73 minutes.
+     - Step clamp over reads, mc at reltol 1e-3 (design notes 2.10).
+     - CI wall time in the README. See the README for the wall time of the last clean-clone run.
+
+6 Third review of the plan
+==========================
+
+The revised hold, the rules for watched strikes and the floorplan were read
+by one more reviewer before they were built. The table below gives each
+finding and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 30 38
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - 18
+     - A hold made from the bypass edge opens after the bypass has emptied
+       the rail and kicked the gate.
+     - HOLD rises from the registered CE and the bypass request follows it
+       by four gate delays (0.26 to 0.36 ns, design notes 4.27).
+     - strike bench, 6 to 0.1 ns before an access edge and before PD.
+       Open, as T9. The hold closes the window in which the close used to
+       kill a detection, but ground-side flips before the edge still miss
+       while the ground rail settles.
+   * - 19
+     - A series hold switch adds a pole near the loop's crossover at
+       slow_cold.
+     - Transmission gate of about 2 kOhm against 20 to 50 fF of mirror gate,
+       inside the loop that the stability bench opens.
+     - stability bench, five corners: 81.5 to 87.9 degrees. Passes.
+   * - 20
+     - Guard zones at the bypass edges drop 1 ns of every idle cycle.
+     - No guard zones. Every strike in an idle cycle or before PD is watched.
+       The bypass closes 0.54 ns or more after the edge. It opens after the
+       next edge, not at the falling edge, which set false flags at typical
+       and the cold corners (design notes 4.31).
+     - strike bench, 0 to 5 ns into the idle cycle and 6 to 0.1 ns before
+       an access edge and PD. Open: the idle cases miss 7, 9, 11, 8 and 9 flips at the five
+       corners in the runs of T2, because the bypass opens after the edge
+       that starts the idle cycle.
+   * - 21
+     - ECLR after a rewrite erases a later flip.
+     - The host clears ERR[i] before it scrubs column i.
+     - Open: the datasheet and the logic bench case come with the next stage
+       of the work.
+   * - 22
+     - The column at the bit cell's pitch does not fit the sensors.
+     - Reshaped MIM and replica.
+     - Open, as T4.

@@ -6,8 +6,8 @@ its sixteen 6T cells on a pair of virtual rails, and a built-in current sensor
 sits in each rail. A particle strike that flips a holding cell draws a pulse of
 charge from one of the rails, the sensor in that rail trips, and the column's
 flag latch is set without a read. The sequencer carries the flag into a sticky
-ERR bit. A bypass ties both rails to the supplies around the wordline of each
-access and in power-down, and no strike is watched while it is closed.
+ERR bit. A bypass ties both rails to the supplies during accesses and in
+power-down, and no strike is watched while it is closed.
 
 ## 1 Block diagram
 
@@ -38,13 +38,13 @@ Each access is bracketed by two lines from the timing block. HOLD rises from
 the registered CE and opens a switch between each sensor's follower and its
 mirror gate, so a detection under way at the access edge finishes on the gate
 where the strike left it. BYP closes the bypass 0.2 to 0.4 ns later and
-before the wordline, which waits for it, and opens it again after the falling
-clock edge. HOLD falls about 1.5 ns after that. At PD entry the same pulse is
-made from PD, and the sequencer sees PD only after the PD delay (5 to 8 ns),
-so ARM and PDREF follow the hold. The sequencer's own bypass output holds the
-rails on the supplies only in reset, power-down and the wake count. Each
-column also closes its own bypass for about 3 ns when its FLAG rises, which
-brings back a rail that a large strike has pumped past its supply.
+before the wordline, which waits for it. HOLD falls at the falling clock edge,
+and the bypass stays closed until the sequencer's own bypass output falls at
+the next rising edge, so back-to-back accesses keep it closed. At PD entry the
+same pulse is made from PD, and the sequencer sees PD only after the PD delay
+(5 to 8 ns), so ARM and PDREF follow the hold. Each column also closes its own
+bypass for about 3 ns when its FLAG rises, which brings back a rail that a
+large strike has pumped past its supply.
 
 ## 2 Results
 
