@@ -1016,10 +1016,10 @@ follower output (GR) and the mirror gate (GM), opened by HOLD. The ground
 side's coupling capacitor and both step capacitors stay on the follower side,
 so a bypass edge never reaches a held gate. The gate is n and p of equal
 width (1 um on the supply side, 2 um on the ground side with the cascode's
-gate on GM), which cancels most of its charge kick, and its on-resistance is
-about 2 kOhm at slow_cold against 20 to 50 fF of mirror gate. The stability
-bench opens the loop behind the switch and gives 81.5 to 87.9 degrees at the
-five corners (`signoff sim`, stability, each corner, on commit "Sensor hold
+gate on GM), so that the charge kicks of its halves oppose, and its
+on-resistance is about 2 kOhm at slow_cold by hand estimate, against 20 to
+50 fF of mirror gate. The stability bench opens the loop behind the switch
+and gives 81.5 to 87.9 degrees at the five corners (`signoff sim`, stability, each corner, on commit "Sensor hold
 drop row and a planted bleed-length fault").
 
 HOLD is one line from the timing block to the 16 columns, each of which makes

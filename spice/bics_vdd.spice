@@ -31,8 +31,10 @@ XMBL   GR     VBN    VSS    VSS    sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.145p as=0.
 * ----------------------------------------------------------------------------
 * HOLD opens the switch before the bypass moves, so a detection under way at
 * an access edge or PD entry runs on with the mirror gate where the strike
-* left it. Equal n and p widths cancel most of the switch's charge kick.
-* R_on is about 2 kOhm at slow_cold against about 20 fF of mirror gate.
+* left it. The n and p halves have equal widths, so their charge kicks
+* oppose.
+* R_on is about 2 kOhm at slow_cold by hand estimate, against about 20 fF
+* of mirror gate.
 XMHN   GR     HOLDB  GF     VSS    sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMHP   GR     HOLD   GF     VDD    sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 

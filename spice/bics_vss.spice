@@ -28,9 +28,9 @@ XMBL   GR     VBP    VDD    VDD    sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.145p as=0.
 * ----------------------------------------------------------------------------
 * Mirror gate hold
 * ----------------------------------------------------------------------------
-* As in bics_vdd, wider for the cascode's gate on GM (about 50 fF). The
-* coupling capacitor stays on the replica side, so the rail's fall at the
-* bypass close does not reach a held gate.
+* As in bics_vdd, wider for the cascode's gate on GM (about 50 fF by hand
+* estimate). The coupling capacitor stays on the replica side, so the rail's
+* fall at the bypass close does not reach a held gate.
 XMHN   GR     HOLDB  GF     VSS    sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMHP   GR     HOLD   GF     VDD    sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
