@@ -49,66 +49,74 @@ large strike has pumped past its supply.
 ## 2 Results
 
 Every figure below is from the schematic with estimated wire loads, because
-the macro does not run on the drawn column yet. All come from the clean-clone
-run of `.ci/run` in section 5 (`signoff run`, at commit "make core only
-draws the column"), except the power figures, which come
-from the earlier clean-clone run at commit "Design note on the power deck"
-with the first-cut sensors and a 40 minute limit. Rows still open stand in
-signoff/pending with their reason.
+the macro does not run on the drawn column yet. The pattern figures come from
+the clean-clone run of `.ci/run` at commit "Pending: PEX of the drawn column,
+which predates the HOLD port" (section 5). The strike figures come from
+`signoff sim`, strike, at each corner, on the commit "Fallback: the access
+bypass stays closed to the next edge", whose circuits are those of that CI
+run. The rows marked "previous" keep the figures of the clean-clone run at
+"make core only draws the column", on the sensors and timing before this
+stage. Rows still open stand in signoff/pending with their reason.
 
 | Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical (errors) | 0 | 0 | | | | | met |
-| function (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| function_typical, function (errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | pattern_false_flags | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| wake_time (ns) | at most 200 | 131.2 | 132.0 | 130.9 | 131.5 | 131.6 | met |
-| wake_false_flags | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| idle_false_flags | 0 | | | 0 | | | met |
-| read_access (ns) | at most 4 | 1.03 | 1.69 | 0.75 | 1.32 | 1.31 | met |
-| read_access_slow (ns, stretch) | at most 2.5 | | 1.69 | | | | met |
-| reference_startup (ns) | at most 200 | 149.7 | 198.0 | 63.6 | 176.2 | 115.0 | met |
-| sensor_stability (deg) | at least 45 | 85.9 | 84.2 | 88.5 | 83.5 | 87.6 | met |
-| strike_missed | 0 | 9 | 16 | 9 | 13 | 13 | open |
-| strike_flag_delay (ns) | at most 5 | 25 | 25 | 25 | 25 | 25 | open |
-| trip_margin (%) | at least 10, 200 samples | | | 0 (29 of 200 under 10) | | | open |
-| read_snm (mV, mean - 3 sigma) | at least 60 | | | 136.9 (125 C) | | | met |
-| hold_snm (mV, mean - 3 sigma) | at least 60 | | | 278.4 (125 C) | | | met on a stand-in |
-| mc_failures (200 samples, -40 and 125 C) | 0 | | 0 | 0 | | | met |
-| power_active (uW) | at most 400 | 315.2 (first-cut sensors, 40 minute limit) | | | | | open |
-| power_down (uA) | at most 1 | 11.65 (first-cut sensors, 40 minute limit) | | | | | open |
+| strike_missed | 0 | 25 | 19 | 43 | 21 | 37 | open, attempt 3 |
+| strike_flag_delay (ns) | at most 5 | 25 | 25 | 25 | 25 | 25 | open, attempt 3 |
+| worst flagged flip (ns) | | 3.69 | 4.83 | 1.78 | 2.43 | 4.89 | |
+| strike_stuck_flags (project) | 0 | 0 | 0 | 0 | 9 | 0 | open |
+| powerup_flags (project, 2 ns, 20 ns, 1 us) | 0 | 0 | 0 | | | | met |
+| read_access (ns) | at most 4 | 1.29 | 2.00 | 1.00 | | | met |
+| read_access_slow (ns, stretch) | at most 2.5 | | 2.00 | | | | met |
+| sensor_stability (deg) | at least 45 | 85.6 | 81.5 | 87.9 | 83.8 | 86.6 | met |
+| sensor_hold_drop (mV, project) | 80 to 150 | 102.3 to 115.1 | 90.7 to 91.2 | 112.6 to 148.4 | 89.1 to 90.2 | 114.3 to 148.8 | met |
+| wake_time (ns), previous | at most 200 | 131.2 | 132.0 | 130.9 | 131.5 | 131.6 | met |
+| wake_false_flags, idle_false_flags, previous | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| reference_startup (ns), previous | at most 200 | 149.7 | 198.0 | 63.6 | 176.2 | 115.0 | met |
+| trip_margin (%), previous | at least 10, 200 samples | | | 0 (29 of 200 under 10) | | | open |
+| read_snm, hold_snm (mV, mean - 3 sigma), previous | at least 60 | | | 136.9, 278.4 (125 C) | | | met, hold on a stand-in |
+| mc_failures, previous | 0 | | 0 | 0 | | | met |
+| power_active (uW) | at most 400 | 306.0 | | | | | open |
+| power_down (uA) | at most 1 | 1.063 | | | | | open |
 | model_agreement | 15% | | | | | | not built |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
-| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, +0.075, +0.060 | | | | | met |
+| logic_bench, logic_reset, previous | 0, 0 | 0, 0 | | | | | met |
+| flow_route, flow_setup, flow_hold, previous | 0, 0 ns, 0 ns | 0, +0.075, +0.060 | | | | | met |
 
-The strike bench lands the charge grid on a settled column and the timing
-cases of the plan (after the bypass reopens, before an access edge and before
-power-down, paired strikes, a strike at CLR, release-only spans). The charge
-grid missed no flip at any corner, and no release-only span set a flag. The
-misses are strikes at an access edge or at power-down entry, a 300 fC
-ground-side strike soon after the bypass reopens that follows a supply-side
-300 fC strike, and second strikes of a pair that land before the first clear.
-A missed flip enters the delay row as 25 ns. The worst flagged flips took
-2.15, 3.25, 2.57, 3.84 and 3.85 ns at typical, slow_cold, fast_hot, sf_cold and
-fs_hot. The trip figure is the worst of 200 fast_hot samples, and 22 samples
-read 0 because the supply-side sensor trips at rest. The flow figures are the
-slow corner's setup slack and the fast corner's hold slack, with a 5% derate,
-from `make flow-figures`.
+The read access figures are from the access bench at the commit of the
+strike figures (`signoff sim`, access), and the stability and hold drop
+figures from the stability bench at "Sensor hold drop row and a planted
+bleed-length fault", whose sensors are those of this stage. The power figures
+come from one `signoff sim` run of the power deck on a quiet machine, at
+"Design note 2.10: no variance claimed for the loaded CPU times", before the
+hold and the PD delay. The power-up figures are from `signoff sim`, powerup,
+at typical and slow_cold on this stage's circuits.
 
-The CPU time of each bench at one corner is given below, on one thread, with
-up to nine simulations sharing the machine's eight cores, as in CI.
+The strike bench runs the case list of the plan's section 7 with every strike
+source shown to deliver its charge. The charge grid on a settled column, the
+cases before an access edge and before PD, the pairs and the clear cases
+print one line a class in `make strike`. Of the 145 misses over the five
+corners, 134 are ground-side flips, lost while the ground rail settles after
+the bypass opens or after a column's own bypass pulse (design notes 4.30 and
+4.31). Opening the bypass at the falling edge of each access cycle took
+typical to no miss, but it set false flags in the pattern at typical and the
+cold corners, so it was set aside (design notes 4.31).
+
+The CPU time of each bench at one corner is given below, on one thread with
+other runs sharing the machine. The pattern, wake, power and mc figures are
+from the runs of design note 2.10, the strike figures from runs at the commit
+"Strike bench: pairs and clear cases start on an idle sequencer", and the
+power-up figures are wall times of the runs named above.
 
 | Bench | Corner | CPU (min) |
 |---|---|---|
-| idle | fast_hot | 28 |
-| pattern | typical, slow_cold, fast_hot, sf_cold, fs_hot | 32.7, 35.9, 31.2, 34.3, 32.4 |
-| wake | typical, slow_cold, fast_hot, sf_cold, fs_hot | 12.9, 14.6, 13.1, 14.1, 14.0 |
-| power | typical | over its 15 minute limit |
-| strike | typical, slow_cold, fast_hot, sf_cold, fs_hot | 13.2, 13.2, 12.7, 13.7, 13.6 |
-| stability | each corner | 0.2 |
-
-These are the wall times of one-thread runs in that CI run. The signoff run
-dispatches the pattern, strike and wake decks before the idle deck, so the
-idle deck starts about 28 minutes into the run.
+| pattern | typical, slow_cold, fast_hot | 22.4, 23.9, 19.2 |
+| wake | typical, slow_cold | 6.1, 7.4 |
+| idle | fast_hot | 28 (previous) |
+| power | typical | 14.8 |
+| strike | typical, fast_hot | 15.5, 15.6 |
+| powerup | typical, one run a ramp (2 ns, 20 ns, 1 us) | 2.3, 2.3, 3.7 |
+| mc | each sample | 0.07 |
 
 ## 3 Set-up
 
@@ -145,15 +153,16 @@ fails until the column's netlist matches the layout (signoff/pending).
 
 ## 5 Last run
 
-A whole `.ci/run` on a clean clone at commit "make core only draws the
-column" (HOME empty, CI set) ended SIGNOFF OPEN for both configurations,
-exit 0. The commits after it change only text: the README, the review
-tables, design note title lines and the reason of one project row of
-signoff/pending. Its `make test` took 4,400 s (73 minutes) of wall
-time, over the 60 minute ceiling (signoff/pending, ci-wall-time). The column
-configuration passed DRC and PEX, with its LVS and strike row open. For the
-macro 17 of 23 specification items passed, and every failing item is on the
-pending list.
+A whole `.ci/run` on a clean clone at commit "Pending: PEX of the drawn
+column, which predates the HOLD port" (HOME empty, CI set, ../shared beside
+it) started at 05:30 UTC. The column configuration ended SIGNOFF OPEN: DRC
+passed, and LVS, PEX and its strike row are open and listed, because the
+drawn column predates this stage. When this section was written the macro
+configuration was still running, 51 minutes into make test, with the
+pattern deck done at all five corners (errors 0, false flags 0), the strike,
+wake and idle decks done or near their end, and the mc samples under way.
+Its verdict and wall time were not yet read, so the 60 minute ceiling is not
+shown to hold (signoff/pending, ci-wall-time).
 
 ## 6 Drawn column
 
