@@ -138,7 +138,7 @@ CQLOAD q 0 10f
 .control
 set num_threads=1
 option klu
-save v(vdd) v(clk) v(q) v(hold) v(byp) v(wl0)
+save v(vdd) v(clk) v(q)
 tran 50p 103n
 
 * clock rise to Q, every read
@@ -151,22 +151,6 @@ let read7_ns = -1
 meas tran read7_ns trig v(clk) val=$&half rise=1 td=74n targ v(q) val=$&half rise=1 td=75n
 let read8_ns = -1
 meas tran read8_ns trig v(clk) val=$&half rise=1 td=84n targ v(q) val=$&half fall=1 td=85n
-
-* hold, bypass and wordline edges of the read at 35 ns, for the strike bench
-meas tran t_hold_on when v(hold)=$&half rise=1 td=35n
-meas tran t_byp_on when v(byp)=$&half rise=1 td=35n
-meas tran t_wl_on when v(wl0)=$&half rise=1 td=35n
-meas tran t_wl_off when v(wl0)=$&half fall=1 td=35n
-meas tran t_hold_off when v(hold)=$&half fall=1 td=35n
-meas tran t_byp_off when v(byp)=$&half fall=1 td=35n
-meas tran t_edge when v(clk)=$&half rise=1 td=34n
-let e_hold_on = (t_hold_on - t_edge)*1e9
-let e_byp_on = (t_byp_on - t_edge)*1e9
-let e_wl_on = (t_wl_on - t_edge)*1e9
-let e_wl_off = (t_wl_off - t_edge)*1e9
-let e_hold_off = (t_hold_off - t_edge)*1e9
-let e_byp_off = (t_byp_off - t_edge)*1e9
-echo "edges after the clock (ns): hold $&e_hold_on, bypass $&e_byp_on, wordline $&e_wl_on; wordline off $&e_wl_off, hold off $&e_hold_off, bypass open $&e_byp_off"
 
 * data just before the next edge
 meas tran q3 find v(q) at=44.5n

@@ -155,14 +155,17 @@ fails until the column's netlist matches the layout (signoff/pending).
 
 A whole `.ci/run` on a clean clone at commit "Pending: PEX of the drawn
 column, which predates the HOLD port" (HOME empty, CI set, ../shared beside
-it) started at 05:30 UTC. The column configuration ended SIGNOFF OPEN: DRC
-passed, and LVS, PEX and its strike row are open and listed, because the
-drawn column predates this stage. When this section was written the macro
-configuration was still running, 51 minutes into make test, with the
-pattern deck done at all five corners (errors 0, false flags 0), the strike,
-wake and idle decks done or near their end, and the mc samples under way.
-Its verdict and wall time were not yet read, so the 60 minute ceiling is not
-shown to hold (signoff/pending, ci-wall-time).
+it) ended SIGNOFF FAIL, exit 2, after about 68 minutes. The column
+configuration ended SIGNOFF OPEN: DRC passed, and LVS, PEX and its strike row
+are open and listed, because the drawn column predates this stage. In the
+macro configuration the spec check took 3,959 s, 18 of 26 items passed, and
+every failing item but one was on the pending list; both planted faults were
+caught. The one failure was read_access: the access bench's edge measures
+looked for the bypass closing at a read inside a burst, where it is already
+closed, and voided every run. The next commit removes those measures, and the
+bench then printed 1.05 ns at typical (`signoff sim`, access). The clean-clone
+run was not repeated after it, so a green CI run on this stage is not shown,
+and the 60 minute ceiling is missed (signoff/pending, ci-wall-time).
 
 ## 6 Drawn column
 
