@@ -83,8 +83,9 @@ stage. Rows still open stand in signoff/pending with their reason.
 | logic_bench, logic_reset, previous | 0, 0 | 0, 0 | | | | | met |
 | flow_route, flow_setup, flow_hold, previous | 0, 0 ns, 0 ns | 0, +0.075, +0.060 | | | | | met |
 
-The read access figures are from the access bench at the commit of the
-strike figures (`signoff sim`, access), and the stability and hold drop
+The read access figures are from the access bench before the fallback, for
+a first access that waits for the bypass (design notes 4.27); the bench now
+reads inside a burst and printed 1.05 ns at typical. The stability and hold drop
 figures from the stability bench at "Sensor hold drop row and a planted
 bleed-length fault", whose sensors are those of this stage. The power figures
 come from one `signoff sim` run of the power deck on a quiet machine, at
