@@ -26,7 +26,7 @@ STRIKE_STEP_PS = 10
 STRIKE_SPAN_PS = 2000
 SENSE_FROM_NS = 0.5
 SENSE_TO_NS = 2.5
-CLAMP_GHZ = 16
+CLAMP_GHZ = 10
 WAKE_CYCLES = 12
 
 # ----------------------------------------------------------------------------
@@ -355,7 +355,7 @@ def step_clamp(cycles):
              "* in one step of up to 80 ps, and the Newton solve after it can diverge and",
              "* never recover ('timestep too small'). Two capacitors driven in quadrature",
              "* are switched on from 0.5 to 2.5 ns after each read edge, and their",
-             "* truncation error holds the step there under 16 ps. A breakpoint grid did",
+             "* truncation error holds the step there under 25 ps. A breakpoint grid did",
              "* the same at four time points a breakpoint.",
              f".param clampfreq={CLAMP_GHZ}e9"]
     lines += wrap(points, "VENV env 0 PWL(")

@@ -91,9 +91,12 @@ CQLOAD q 0 10f
 set num_threads=1
 * reltol 1e-3 finds the same failures as 1e-4 in 40% less time. The printed
 * split moves by up to 10 mV, against a spread of 30 mV over mismatch.
+* A 0.5 ns maximum step in place of the 50 ps default cuts the run by about
+* 22%. Over six samples the split read within 6 mV rms of a 10 ps reference
+* with either step (at most 12 mV off with 50 ps, 9 mV with 0.5 ns).
 option klu reltol=1e-3
 save v(vdd) v(q) v(sae) v(bl) v(blb) v(xca.q) v(xca.qb) v(xcb.q) v(xcb.qb)
-tran 50p 44.5n
+tran 50p 44.5n 0 0.5n
 let half = vecmax(v(vdd))/2
 let failures = 0
 let split = v(bl) - v(blb)
