@@ -1166,3 +1166,104 @@ just before the edge had disturbed, and the flag came back after the clear
 (the stuck flags). Until the step lands near the hold point at every corner
 (the common-mode reference of the plan, or a step that scales with the hold
 drop), the bypass stays closed to the next edge.
+
+4.32 Bias-dependent strike source
+---------------------------------
+The specification's strike is an ideal current source, which keeps driving
+its node after the cell has flipped (a 300 fC strike took Q to 2.1 V in
+Review of the first cut, finding R7). The strike bench now also strikes with
+a source whose collected current falls as the struck junction leaves reverse
+bias, after Kauppila and others, "A bias-dependent single-event compact model
+implemented into BSIM4 and a 90 nm CMOS process design kit" (IEEE Trans.
+Nucl. Sci., 2009). The ideal double exponential is scaled by the junction
+voltage ::
+
+    I(t) = I_ideal(t) * (1 - exp(-max(Vj, 0) / V0)),    V0 = 0.2 V
+
+where Vj is V(node) for an n-diffusion strike (substrate at 0) and
+VDD - V(node) for a p-diffusion strike (n-well at VDD). The exponential is a
+smooth stand-in chosen for the bench, not the paper's equation. With V0 at
+0.2 V the factor is within 1% of one above 0.92 V of reverse bias and falls
+to one half at 0.14 V.
+
+The bias class lands 300, 100, 30, 20 and 10 fC in each of the four modes on
+a settled column, after the two accesses that begin the grid runs. It adds
+two runs, one with modes 0 and 3 on cells storing 1 and one with modes 1 and
+2 on cells storing 0, each ending at a PD entry without a strike. Only these
+runs build the bias-dependent sources, so the netlists of the other 32 runs
+are unchanged. The bias cases print their own figures, bias_missed and
+bias_flag_delay_ns, with the conventions of missed and flag_delay_ns, and
+they enter neither those figures nor the charge, strikes and clear lines.
+Their windows are counted in the steps line. The project row
+strike_bias_missed holds bias_missed to 0.
+
+Because this source delivers less than its charge by design, the 1% check
+applies to the ideal sources only. In the bias runs every ideal source must
+deliver nothing, and the struck bias-dependent source between 1 fC and its
+charge, or bias_missed and bias_flag_delay_ns are not printed. Each bias case
+line gives the charge delivered (delivered_fc).
+
+The results are given below (`signoff sim`, strike, typical and slow_cold,
+one thread each, on the commit "Strike bench: bias-dependent strike source
+and the bias class, with its own missed and delay figures"). The delivered
+charge ranges over all 20 strikes of the class.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Flips
+     - Flagged
+     - Missed
+     - Worst flagged (ns)
+     - Delivered (fC)
+     - Delivered share of charge
+   * - typical
+     - 16
+     - 12
+     - 4
+     - 2.86
+     - 6.7 to 19.1
+     - 0.027 to 0.99
+   * - slow_cold
+     - 14
+     - 3
+     - 11
+     - 4.88
+     - 5.3 to 18.0
+     - 0.019 to 0.97
+
+A flip delivers only 5.3 to 10.6 fC whatever its charge, because the struck
+node crosses to the far rail and its junction loses its reverse bias. The
+strikes that flip nothing delivered 79 to 99% of their charge. The misses
+fall into two patterns:
+
+- The 300 and 100 fC p-diffusion flips of a node storing 0 trip neither
+  sensor at either corner (four misses at each). These strikes delivered
+  6.7 to 8.9 fC each. The 30 fC flips of the same kind delivered 9.1 to
+  10.6 fC, tripped the ground side and were flagged after 2.86 ns at typical
+  and 4.24 to 4.28 ns at slow_cold.
+- At slow_cold the n-diffusion flips trip the supply side, but FLAG rises
+  5.00 to 5.26 ns after the strike in seven of the eight, past the
+  specification's 5 ns. At typical these flags rise after 1.27 to 1.57 ns.
+
+The ideal-source cases are untouched. Every class, case and clear line of
+the ideal cases, and the figures missed, flag_delay_ns, stuck_flags and
+release_flags, matched a run of the unchanged bench line for line at both
+corners (missed 25 at typical and 19 at slow_cold). The CPU time of both
+benches is given below, one thread each, with other runs sharing the
+machine. The bias class added 2.0 CPU minutes at typical and 1.5 at
+slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unchanged bench (CPU min)
+     - With the bias class (CPU min)
+   * - typical
+     - 17.4
+     - 19.4
+   * - slow_cold
+     - 20.4
+     - 21.9

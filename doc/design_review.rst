@@ -237,9 +237,11 @@ the sequencer's power, belongs to the next stage of the work.
      - 300 fC missed 20 ns after the bypass opens at slow_cold, with a
        bias-dependent strike source.
      - Boost logic removed.
-     - strike bench with the whole case list at every corner. Open: 2 to 5
-       flips a corner are missed in the 10 ns after the bypass reopens, and
-       the bias-dependent strike source is not built.
+     - strike bench with the whole case list at every corner, and its bias
+       class with the bias-dependent strike source (design notes 4.32).
+       Open: 2 to 5 flips a corner are missed in the 10 ns after the bypass
+       reopens, and the bias class misses 4 flips at typical and 11 at
+       slow_cold.
    * - R8
      - Sequencer power at typical.
      - Next stage (gated clock for ERR and idle registers).

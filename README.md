@@ -95,7 +95,8 @@ at typical and slow_cold on this stage's circuits.
 
 The strike bench runs the case list of the plan's section 7 with every strike
 source shown to deliver its charge. The charge grid on a settled column, the
-cases before an access edge and before PD, the pairs and the clear cases
+cases before an access edge and before PD, the pairs, the clear cases and
+part of the grid struck with a bias-dependent source (design notes 4.32)
 print one line a class in `make strike`. Of the 145 misses over the five
 corners, 134 are ground-side flips, lost while the ground rail settles after
 the bypass opens or after a column's own bypass pulse (design notes 4.30 and
