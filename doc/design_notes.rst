@@ -366,6 +366,54 @@ figure is still over the specification's limit. The 48 mc samples at reltol
 1e-3 averaged 4.3 s each, and a `signoff sim` of the committed mc bench at
 the same samples printed the same failures and splits.
 
+2.11 Run time, second pass
+--------------------------
+The clean-clone run at "Pending: PEX of the drawn column, which predates the
+HOLD port" took 3,959 s in its spec check against 60 minutes for all of CI.
+The wall times of its runs, taken from their log files, add up to about
+30,600 s on eight cores: pattern 9,940, strike 6,758, mc 5,305, wake 2,706,
+idle 2,248, powerup 1,152, power 900 (its time-out), trip 702 and snm 496.
+The check is bound by the sum, not by its longest run.
+
+A profile of the first 300 ns of the pattern deck at typical (rusage, one
+thread) spent 260 of 283 s in the device load, at 4.4 Newton iterations a
+time point, so the cost follows the number of time points. Three changes cut
+them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run
+     - Before
+     - After
+   * - read clamp 16 to 10 GHz (longest step 15.6 to 25.0 ps)
+     - pattern, typical, time points
+     - 14,236
+     - 12,355
+   * - mc maximum step 0.5 ns, apart from its 50 ps print step
+     - mc, six samples, CPU
+     - 5.0 to 5.8 s
+     - 3.7 to 4.4 s
+   * - no whole kit-cell library in the [spice] include
+     - mc, one sample, set-up CPU
+     - 1.34 s
+     - 1.16 s
+
+The clamp at 10 GHz kept errors 0 and false flags 0 in the pattern deck at
+typical and slow_cold (`signoff sim`, pattern, on a working copy of
+"README: where the read access figures come from" with only the clamp
+changed). In mc, both maximum steps read the split
+within 6 mV rms of a 10 ps reference over six samples, at most 12 mV off with
+50 ps and 9 mV with 0.5 ns, and every sample kept its verdict.
+
+Two more were tried and set aside. Trapezoidal integration in the function
+decks cut the time points of the same 300 ns by 21% and the iterations by
+17%, but the pattern deck at fs_hot stopped at 2.29 ns in the supply ramp
+(timestep too small at the clock gate), on a working copy that also carried
+the redrawn column's device sizes. A node tolerance of 10 uV in place
+of 1 uV saved 2% of the iterations.
+
 3 Sequencer
 ===========
 
