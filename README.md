@@ -105,20 +105,22 @@ typical to no miss, but it set false flags in the pattern at typical and the
 cold corners, so it was set aside (design notes 4.31).
 
 The CPU time of each bench at one corner is given below, on one thread with
-other runs sharing the machine. The pattern, wake, power and mc figures are
-from the runs of design note 2.10, the strike figures from runs at the commit
-"Strike bench: pairs and clear cases start on an idle sequencer", and the
-power-up figures are wall times of the runs named above.
+other runs sharing the machine, so the figures carry the load of the day. The
+pattern figures are from the runs of design note 2.11 (read clamp at 10 GHz),
+wake and power from design note 2.10 (clamp at 16 GHz), the strike figures from
+the runs of design note 4.32 (with the bias-dependent class), mc from design
+note 2.11, and the power-up figures are wall times of the runs named above.
 
 | Bench | Corner | CPU (min) |
 |---|---|---|
-| pattern | typical, slow_cold, fast_hot | 22.4, 23.9, 19.2 |
+| pattern | typical | 23.0 (wall, seven runs sharing the machine) |
+| pattern | typical, slow_cold, fast_hot, clamp at 16 GHz | 22.4, 23.9, 19.2 |
 | wake | typical, slow_cold | 6.1, 7.4 |
 | idle | fast_hot | 28 (previous) |
 | power | typical | 14.8 |
-| strike | typical, fast_hot | 15.5, 15.6 |
+| strike | typical, slow_cold | 19.4, 21.9 |
 | powerup | typical, one run a ramp (2 ns, 20 ns, 1 us) | 2.3, 2.3, 3.7 |
-| mc | each sample | 0.07 |
+| mc | each sample | 0.06 to 0.07 |
 
 ## 3 Set-up
 
