@@ -1166,3 +1166,183 @@ just before the edge had disturbed, and the flag came back after the clear
 (the stuck flags). Until the step lands near the hold point at every corner
 (the common-mode reference of the plan, or a step that scales with the hold
 drop), the bypass stays closed to the next edge.
+
+4.32 Flags set again after a clear at sf_cold, not mended
+---------------------------------------------------------
+At sf_cold the supply-side sensor rests within a few nanoamperes of its trip
+point. The trip bench's DC sweep without mismatch trips it 6 nA over the
+column leakage at sf_cold, against 26, 89, 56 and 73 nA at typical,
+slow_cold, fast_hot and fs_hot, as in 4.17. In a probe of the column at hold
+the four copies and MN3 both carry 1.69 uA, 3.96 times the bleed's 0.426 uA,
+although MN3 is 6 bleeds wide. MN3 is at l = 2 um and the bleed at l = 8 um,
+so their current ratio falls short of their width ratio and moves with the
+corner. Node X rests at 0.50 V, where SETN begins to fall, against 0.33 V at
+typical.
+
+Every bypass opening then sets the flag at sf_cold. The opening step puts
+VDDV 36 mV under its hold point (0.954 V against 0.990 V), and MP1 carries
+about 40 nA over its hold current while it recharges the rail, so X reaches
+0.62 V and SETN falls 8 to 9 ns after the opening. At typical the step lands
+21 mV under the hold point and X peaks at 0.20 to 0.33 V (release deck of
+the strike bench's netlist with no strike, outside the project). In the
+strike bench every one of the 32 runs at sf_cold set the flag before its
+first strike (release_flags), and none at the other corners. The nine runs
+with a stuck clear were probed alone. In seven of them (runs 7, 13, 15 and
+28 to 31) an access follows the clear, and SETN falls 5.7 to 8.5 ns after
+its bypass opening. In run 7, for example, the last strike before the clear
+came at 280 ns, CLR rose at 330 ns and the access at 340 ns, the bypass
+opened at 351 ns, SETN fell at 359.6 ns and FLAG rose at 360.6 ns, before
+the next strike at 361.9 ns. In runs 9 and 19 no access opened the bypass
+after 111 ns, and SETN fell 51 and 24 ns after the last strike, while the
+sensor settled back towards its rest at the trip point (the slow tails of
+review finding T3). Run 19's SETN was still low at the clear, so the set-
+dominant latch set the flag again as the clear's short pulse ended. Each
+flag seen after a clear is therefore a new set by a sensor without margin,
+not a sensor still tripped from its strike.
+
+Two changes were run, each on its own in a working copy of the commit
+"README: where the read access figures come from". The first widened MN3
+from 0.75 to 0.85 um (1.7 units). Its trip points without mismatch are given
+below (trip bench DC sweep, outside the project).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip at 1.5 units (nA)
+     - Trip at 1.7 units (nA)
+   * - typical
+     - 26.1
+     - 108.2
+   * - slow_cold
+     - 89.0
+     - 246.7
+   * - fast_hot
+     - 55.6
+     - 164.5
+   * - sf_cold
+     - 6.1
+     - 88.5
+   * - fs_hot
+     - 72.6
+     - 164.0
+
+With the wider MN3, X peaks at 0.32 V after an opening at sf_cold. Of the
+trip bench's mismatch samples 1 to 40 at sf_cold (`signoff sim`, trip, and
+the same samples rerun with the wider MN3), 15 of the 35 judged samples were
+tripped at hold at 1.5 units and none at 1.7 units (4.5 to 177.7 nA, mean
+91.3 nA). At ff, 1.32 V and -40 C with typical passives (the crossing of
+4.25) the sensor trips 37.6 nA over the leakage instead of resting tripped.
+Over the 200 samples of the trip_margin row at fast_hot the supply-side
+margin was at least 109.0%, against 29 samples under 10% in the clean-clone
+run named in signoff/pending, but the row printed no figure, because the ground-side sweep lost the
+cell data in 18 samples (`signoff sim`, trip, fast_hot). The second change
+reduced the supply side's step capacitor XCSV from 2 x 2 um to 1.6 x 1.6 um,
+so that the step lands 4 mV over the hold point at sf_cold.
+
+The strike bench results are given below, each class as flips, flagged and
+missed (`signoff sim`, strike, one thread a run). The typical figures at the
+commit itself are those of the README's run, whose circuits are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Corner
+     - stuck_flags
+     - missed
+     - Worst flagged (ns)
+     - Grid
+     - Idle
+     - Edge
+     - PD
+     - Paired
+     - Clear
+   * - as committed
+     - sf_cold
+     - 9
+     - 21
+     - 2.43
+     - 28/28/0
+     - 15/7/8
+     - 27/20/7
+     - 26/24/2
+     - 24/20/4
+     - 8/8/0
+   * - as committed
+     - typical
+     - 0
+     - 25
+     - 3.69
+     - 28/26/2
+     - 12/5/7
+     - 22/14/8
+     - 24/17/7
+     - 23/22/1
+     - 8/8/0
+   * - MN3 1.7 units
+     - sf_cold
+     - 0
+     - 49
+     - 2.98
+     - 28/26/2
+     - 15/4/11
+     - 28/12/16
+     - 30/14/16
+     - 24/20/4
+     - 8/8/0
+   * - MN3 1.7 units
+     - typical
+     - 0
+     - 27
+     - 2.87
+     - 28/26/2
+     - 12/4/8
+     - 22/14/8
+     - 24/16/8
+     - 23/22/1
+     - 8/8/0
+   * - XCSV 1.6 um
+     - sf_cold
+     - 1
+     - 46
+     - 2.96
+     - 28/26/2
+     - 14/4/10
+     - 24/8/16
+     - 27/13/14
+     - 23/19/4
+     - 8/8/0
+   * - XCSV 1.6 um
+     - typical
+     - 0
+     - 26
+     - 2.76
+     - 28/26/2
+     - 12/4/8
+     - 18/10/8
+     - 21/13/8
+     - 22/22/0
+     - 8/8/0
+
+Neither change is in the macro, because both lose flips that the circuit as
+committed reports. At sf_cold the wider MN3 lost 24 flagged flips. Thirteen
+of them found FLAG already set (75 strikes found it set as committed, 8 with
+the wider MN3), and two of those (300 fC p-diffusion strikes in the charge
+grid) tripped neither sensor in either circuit. The other eleven were
+flagged 0.28 to 0.83 ns after strikes that land 4 to 9 ns after an opening,
+while the opening's recharge was carrying the supply-side sensor to its
+trip. All eleven are p-diffusion strikes on a node storing 0, which the
+ground-side sensor misses while its rail settles (4.30 and 4.31). The
+smaller step lost the same eleven and 11 that found FLAG set, and its one
+stuck clear is that of run 9, which no opening causes. At typical both
+changes lose the 300 fC n-diffusion flip 0.25 ns before an opening. It was
+flagged 3.69 ns after the strike as committed, 5.89 ns after it with the
+wider MN3, and tripped neither sensor with the smaller step.
+
+So at sf_cold the stuck flags and a share of the flagged flips have one
+cause, the trip set by each opening. Removing it leaves those flips to the
+ground-side sensor, which needs the common-mode reference of the plan or a
+step that scales with the hold drop (signoff/pending, common-mode-reference).
+The pattern bench and the strike bench at slow_cold, fast_hot and fs_hot
+were not run on either change.
