@@ -47,7 +47,7 @@ model:
 core:
 	$(KLAYOUT_PYTHON) layout/column.py build/gds
 
-# Needs an LVS match, which waits for the netlist changes in signoff/pending.
+# Wiring on VDDV and VSSV of the extracted column; fails when a rail has none.
 rails: core
 	$(SIGNOFF) extract signoff/column.toml column
 	$(PYTHON) layout/rail_cap.py build/extracted/column.spice
