@@ -48,6 +48,7 @@ core:
 	$(KLAYOUT_PYTHON) layout/column.py build/gds
 
 # Wiring on VDDV and VSSV of the extracted column; fails when a rail has none.
+# The extraction needs an LVS match, which waits for signoff/pending.
 rails: core
 	$(SIGNOFF) extract signoff/column.toml column
 	$(PYTHON) layout/rail_cap.py build/extracted/column.spice

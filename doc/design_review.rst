@@ -372,7 +372,9 @@ the README.
    * - T8
      - make rails prints 0 fF on an RC extraction.
      - A measurement that finds no rail capacitor fails.
-     - Open, as T4.
+     - layout/rail_cap.py sums the sub-nodes of a split net and exits with an
+       error when a rail has no capacitor (tests/test_rail_cap.py). The
+       figures against 70 fF wait for the tile of T4.
    * - T9
      - Strikes just before an access edge or PD are missed.
      - HOLD opens a switch between each sensor's follower and its mirror gate
