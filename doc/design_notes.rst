@@ -1495,3 +1495,70 @@ ground-side sensor, which needs the common-mode reference of the plan or a
 step that scales with the hold drop (signoff/pending, common-mode-reference).
 The pattern bench and the strike bench at slow_cold, fast_hot and fs_hot
 were not run on either change.
+
+5 Drawn column
+==============
+
+5.1 Column as a tile, not landed
+--------------------------------
+The column was redrawn as a tile 4.625 um wide and 246.95 um tall, with its
+neighbour mirrored so that both share the wordline contact at the seam. The
+column, a pair and a cell of three columns were DRC clean and LVS matched
+in the column's configuration at commit "Pending: the column strike row held
+on the schematic while the reference has no layout; README names the
+sign-off run", which is not merged. Drawing it at this pitch needed these
+schematic sizes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Schematic
+     - Drawn
+   * - MP1, MN1
+     - w 1 um, one finger
+     - w 1 um, two fingers
+   * - MP2, MN2
+     - w 4 um, four fingers
+     - w 4 um, eight fingers
+   * - MPR, MNR (replicas)
+     - w 16 um, four fingers
+     - w 16 um, eight fingers of 2 um
+   * - MNK
+     - w 8 um, two fingers
+     - w 8 um, four fingers
+   * - XCSG, both sensors
+     - 0.8 x 0.8 um
+     - 1.15 x 1.15 um (the MIM minimum)
+   * - XCC
+     - 5 x 5 um
+     - 3.16 x 7.91 um
+
+With these sizes in the schematic and the estimated loads unchanged, the
+pattern deck set 32 false flags at slow_cold (every ERR bit by the check
+after the pattern) and stopped at 458 ns at sf_cold (timestep too small),
+while typical stayed clean (`signoff sim`, pattern, on a working copy of
+"Run time: mc maximum step apart from its print step, read clamp at 10 GHz"
+with the tile merged). The same deck on that commit alone was clean at all
+five corners. At slow_cold, cancelling the larger XCSG step with a second
+1.15 um MIM from the opposite bypass line (XCSG grown to 1.4 um) still gave
+31 false flags, so the gate step is not the cause alone.
+Three more slow_cold runs of the same deck, each with one part of the
+drawn sizes taken back, split the cause. With the mirrors at their old
+fingers the deck still set 31 false flags. With the replicas at their old
+fingers it stopped at 284 ns (timestep too small). With the drawn sizes and
+the supply-side sink at 1.7 units (0.85 um, the first change of 4.33) it
+set none, so the drawn sizes move the supply-side sensor onto its trip at
+rest, as at sf_cold in 4.33, and that sink lost flips there.
+
+On the extraction, the column's own strike bench (the charge grid on a
+settled column) missed 24, 26, 22, 26 and 32 flips at typical, slow_cold,
+fast_hot, sf_cold and fs_hot. The ground-side sensor never tripped within
+5 ns, and the supply side only for strikes of 100 fC and more, after 3.2 to
+4.7 ns. The drawn wiring on SETN and SETP is 52.5 and 36.0 fF against the
+2 fF estimated, and on VDDV and VSSV 46.2 and 52.8 fF against 8 fF each, so
+the rails alone take most of their 70 fF budget before the devices and
+storage nodes are counted. The sensors must be set again for the drawn
+loads and sizes before the tile can replace the present drawing, and the
+estimated loads of the schematic raised to what was drawn. The present
+drawing stays, with its LVS and PEX rows open.
