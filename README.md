@@ -49,14 +49,11 @@ large strike has pumped past its supply.
 ## 2 Results
 
 Every figure below is from the schematic with estimated wire loads, because
-the macro does not run on the drawn column yet. The pattern figures come from
-the clean-clone run of `.ci/run` at commit "Pending: PEX of the drawn column,
-which predates the HOLD port" (section 5). The strike figures come from
-`signoff sim`, strike, at each corner, on the commit "Fallback: the access
-bypass stays closed to the next edge", whose circuits are those of that CI
-run. The rows marked "previous" keep the figures of the clean-clone run at
-"make core only draws the column", on the sensors and timing before this
-stage. Rows still open stand in signoff/pending with their reason.
+the macro does not run on the drawn column yet. The figures come from the
+clean-clone run of `.ci/run` at commit "Design notes 5.1: the column as a
+tile, drawn and not merged, with the runs that held it back; pending rows"
+(section 5), except where a row says otherwise. Rows still open stand in
+signoff/pending with their reason.
 
 | Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,34 +61,35 @@ stage. Rows still open stand in signoff/pending with their reason.
 | pattern_false_flags | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | strike_missed | 0 | 25 | 19 | 43 | 21 | 37 | open, attempt 3 |
 | strike_flag_delay (ns) | at most 5 | 25 | 25 | 25 | 25 | 25 | open, attempt 3 |
-| worst flagged flip (ns) | | 3.69 | 4.83 | 1.78 | 2.43 | 4.89 | |
-| strike_stuck_flags (project) | 0 | 0 | 0 | 0 | 9 | 0 | open |
+| worst flagged flip (ns), `signoff sim` | | 3.69 | 4.83 | 1.78 | 2.43 | 4.89 | |
+| strike_stuck_flags (project) | 0 | 0 | 0 | 0 | 9 | 0 | open, attempt 2 |
+| strike_bias_missed (project) | 0 | 4 | 11 | 1 | 3 | 8 | open, attempt 1 |
 | powerup_flags (project, 2 ns, 20 ns, 1 us) | 0 | 0 | 0 | | | | met |
-| read_access (ns) | at most 4 | 1.29 | 2.00 | 1.00 | | | met |
-| read_access_slow (ns, stretch) | at most 2.5 | | 2.00 | | | | met |
+| read_access (ns), read in a burst | at most 4 | 1.05 | 1.72 | 0.76 | 1.34 | 1.34 | met |
+| read_access_slow (ns, stretch) | at most 2.5 | | 1.72 | | | | met |
 | sensor_stability (deg) | at least 45 | 85.6 | 81.5 | 87.9 | 83.8 | 86.6 | met |
 | sensor_hold_drop (mV, project) | 80 to 150 | 102.3 to 115.1 | 90.7 to 91.2 | 112.6 to 148.4 | 89.1 to 90.2 | 114.3 to 148.8 | met |
-| wake_time (ns), previous | at most 200 | 131.2 | 132.0 | 130.9 | 131.5 | 131.6 | met |
-| wake_false_flags, idle_false_flags, previous | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| reference_startup (ns), previous | at most 200 | 149.7 | 198.0 | 63.6 | 176.2 | 115.0 | met |
-| trip_margin (%), previous | at least 10, 200 samples | | | 0 (29 of 200 under 10) | | | open |
-| read_snm, hold_snm (mV, mean - 3 sigma), previous | at least 60 | | | 136.9, 278.4 (125 C) | | | met, hold on a stand-in |
-| mc_failures, previous | 0 | | 0 | 0 | | | met |
-| power_active (uW) | at most 400 | 306.0 | | | | | open |
-| power_down (uA) | at most 1 | 1.063 | | | | | open |
+| wake_time (ns) | at most 200 | 131.3 | 132.0 | 130.9 | 131.6 | 131.6 | met |
+| wake_false_flags | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| idle_false_flags | 0 | | | 0 | | | met |
+| reference_startup (ns) | at most 200 | 149.7 | 198.0 | 63.6 | 176.2 | 115.0 | met |
+| trip_margin (%) | at least 10, 200 samples | | | 0 (23 of 180 under 10, 20 without a figure) | | | open |
+| read_snm, hold_snm (mV, mean - 3 sigma) | at least 60 | | | 136.9, 278.4 (125 C) | | | met, hold on a stand-in |
+| mc_failures | 0 | | 0 | 0 | | | met |
+| power_active (uW), `signoff sim` | at most 400 | 306.0 | | | | | open |
+| power_down (uA), `signoff sim` | at most 1 | 1.063 | | | | | open |
 | model_agreement | 15% | | | | | | not built |
-| logic_bench, logic_reset, previous | 0, 0 | 0, 0 | | | | | met |
-| flow_route, flow_setup, flow_hold, previous | 0, 0 ns, 0 ns | 0, +0.075, +0.060 | | | | | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
+| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, +0.075, +0.060 | | | | | met |
 
-The read access figures are from the access bench before the fallback, for
-a first access that waits for the bypass (design notes 4.27); the bench now
-reads inside a burst and printed 1.05 ns at typical. The stability and hold drop
-figures from the stability bench at "Sensor hold drop row and a planted
-bleed-length fault", whose sensors are those of this stage. The power figures
-come from one `signoff sim` run of the power deck on a quiet machine, at
-"Design note 2.10: no variance claimed for the loaded CPU times", before the
-hold and the PD delay. The power-up figures are from `signoff sim`, powerup,
-at typical and slow_cold on this stage's circuits.
+The worst flagged flips are from `signoff sim`, strike, at "Fallback: the
+access bypass stays closed to the next edge", whose strike figures the CI run
+repeated. The read access is measured inside a burst; a first access that
+waits for the bypass took 1.29 ns at typical before the fallback (design
+notes 4.27). The power figures come from one `signoff sim` run of the power
+deck on a quiet machine, at "Design note 2.10: no variance claimed for the
+loaded CPU times", before the hold and the PD delay, because in CI the deck
+stops at its 15 minute limit.
 
 The strike bench runs the case list of the plan's section 7 with every strike
 source shown to deliver its charge. The charge grid on a settled column, the
@@ -157,21 +155,23 @@ fails until the column's netlist matches the layout (signoff/pending).
 
 ## 5 Last run
 
-A whole `.ci/run` on a clean clone at commit "Pending: PEX of the drawn
-column, which predates the HOLD port" (HOME empty, CI set, ../shared beside
-it) ended SIGNOFF FAIL, exit 2, after about 68 minutes. The column
-configuration ended SIGNOFF OPEN: DRC passed, and LVS, PEX and its strike row
-are open and listed, because the drawn column predates this stage. In the
-macro configuration the spec check took 3,959 s, 18 of 26 items passed, and
-every failing item but one was on the pending list; both planted faults were
-caught. The one failure was read_access: the access bench's edge measures
-looked for the bypass closing at a read inside a burst, where it is already
-closed, and voided every run. The next commit removes those measures, and the
-bench then printed 1.05 ns at typical (`signoff sim`, access). The clean-clone
-run was not repeated after it, so a green CI run on this stage is not shown,
-and the 60 minute ceiling is missed (signoff/pending, ci-wall-time).
+A whole `.ci/run` on a clean clone at commit "Design notes 5.1: the column as
+a tile, drawn and not merged, with the runs that held it back; pending rows"
+(HOME empty, CI set, ../shared beside it) ended with exit 0 after 3,806 s
+(63.4 minutes), over the 60 minute ceiling (signoff/pending, ci-wall-time).
+The column configuration ended SIGNOFF OPEN: DRC passed, and LVS, PEX and its
+strike row are open and listed, because the drawn column predates this stage.
+The macro configuration ended SIGNOFF OPEN: its spec check took 3,791 s, 19
+of 27 items passed, every failing item is on the pending list, and both
+planted faults were caught.
 
 ## 6 Drawn column
+
+The drawing described here predates the hold switches, the column bypass
+drive and the flag-latch clear of this stage, and it does not tile. A tile
+4.625 um wide was drawn and passed DRC and LVS with its neighbours, but it is
+not merged: its device sizes set false flags in the pattern at slow_cold, and
+its extraction missed most grid flips (design notes 5.1).
 
 The column is drawn by layout/column.py from the kit's PCells. Its 16 bit
 cells form an array by abutment, with every other row mirrored, so the bit
