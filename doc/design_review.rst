@@ -351,12 +351,17 @@ the README.
    * - T3
      - Late sets after non-flipping strikes survive a clear.
      - Project row strike_stuck_flags.
-     - strike bench, every corner. Open: 9 stuck flags at sf_cold, none at the other corners, in the
-       same runs.
+     - strike bench, every corner. Open: 9 stuck flags at sf_cold, none at
+       the other corners, in the same runs. Most are new sets by the bypass
+       opening after the clear, since the supply-side sensor rests 6 nA from
+       its trip there; the two changes tried lost flips (design notes 4.33).
    * - T4
      - The drawn column does not tile.
      - Column at the bit cell's pitch (plan section 8).
-     - Open, with the next stage of the work (signoff/pending, column-layout).
+     - Open. A tile 4.625 um wide passed DRC and LVS with a pair and three
+       columns, but its sizes set false flags at slow_cold and its
+       extraction missed most grid flips, so it is not merged (design notes
+       5.1, signoff/pending, column-layout).
    * - T5
      - Strike and access rows run on estimated wire loads.
      - The macro on the extracted column.
