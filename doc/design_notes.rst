@@ -1562,3 +1562,51 @@ storage nodes are counted. The sensors must be set again for the drawn
 loads and sizes before the tile can replace the present drawing, and the
 estimated loads of the schematic raised to what was drawn. The present
 drawing stays, with its LVS and PEX rows open.
+
+6 Documents
+===========
+
+6.1 Pin rules of PD, the wake edge and READY not stated
+-------------------------------------------------------
+The README described PD entry but gave a user no rule for PD at the pins.
+The clock enters through CLK OR PD (sg13g2_or2_2 ahead of the clock
+buffer), and the rule that PD changes only while CLK is high stood only in a
+comment of the macro netlist. A PD rise while CLK is low is an extra rising
+edge at every input register, the timing block and the sequencer, and a PD
+rise just after CLK falls is a runt pulse. Read again in the netlists: PDL
+follows PD's fall at once (timing block), so the wake edge is the first
+rising CLK edge after PD falls, as in the plan's section 5 and the wake
+bench; CE is the registered CEN gated by READY through a latch held over the
+high clock phase, so an access before READY, a write included, is ignored.
+Cause: the rules stood in the plan and in comments, not in the user's
+description. Fix: the README's description of operation (section 1) states
+the three rules.
+
+6.2 Power figures of an earlier netlist shown as current
+--------------------------------------------------------
+The results table, whose heading takes every figure from the clean-clone
+run unless a row says otherwise, gave power_active 306.0 uW and power_down
+1.063 uA at typical. Both come from the power deck at "Design note 2.10: no
+variance claimed for the loaded CPU times", before the hold switches and the
+PD delay were added; only the paragraph under the table said so. The present
+netlist has not been run to the end of the power deck in the project (in CI
+the deck stops at its 15 minute limit), so the project has no power figure
+for it. Fix: both cells are marked as the earlier netlist's, and the rows
+stay open (signoff/pending, power_active and power_down).
+
+6.3 Strike misses at slow_cold placed only after openings
+---------------------------------------------------------
+The pending reason of strike_missed and the README's results placed the
+ground-side misses in the first nanoseconds after the bypass opens or after
+a column's own bypass pulse, and on a settled column only at fs_hot. Probes
+at slow_cold on the schematic column, made outside the project's benches,
+showed a ground-side flip of a few tens of fC flagging later than 5 ns on a
+column whose bypass had long been open, and strikes tens of nanoseconds
+after an access's bypass pulse flagging late or not at all. Cause: the text
+was written from the runs of 4.30 and 4.31, which looked at the time after
+an opening, not at a long-settled column at slow_cold. Fix: both texts now
+say tens of nanoseconds, and that at slow_cold, as at fs_hot, a ground-side
+flip on a long-settled column can also flag later than 5 ns; the review
+table's T9 points to the README instead of repeating the cause. The probes'
+figures are not quoted, since no bench of the project made them. The
+circuit is unchanged and the strike rows stay at attempt 3.

@@ -390,8 +390,7 @@ the README.
        corner. Open: flips before an access edge are missed 8, 3, 16, 7 and 8
        times and before PD 7, 1, 16, 2 and 8 times at the five corners in
        the same runs. Of the 145 misses of all classes, 134 are ground-side
-       flips, lost because the ground rail is still settling from
-       the last opening (design notes 4.31).
+       flips (README section 2 says where they fall).
    * - T10
      - Second flips before the first clear count as missed.
      - The flagged rule of the plan's section 7 (design notes 4.24).
@@ -458,3 +457,21 @@ finding and its state.
      - The column at the bit cell's pitch does not fit the sensors.
      - Reshaped MIM and replica.
      - Open, as T4.
+
+7 Reading of the documents against the circuit
+===============================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 30 38
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - D1
+     - README lacked PD, wake and READY rules, showed an earlier netlist's
+       power cells, and put slow_cold strike misses only after openings.
+     - Rules stated, cells marked, strike text narrowed (design notes 6.1
+       to 6.3).
+     - Documents only; no bench run.

@@ -46,6 +46,14 @@ same pulse is made from PD, and the sequencer sees PD only after the PD delay
 bypass for about 3 ns when its FLAG rises, which brings back a rail that a
 large strike has pumped past its supply.
 
+At the pins, PD, the wake edge and READY follow three rules. The clock enters
+through CLK OR PD (sg13g2_or2_2, ahead of the clock buffer), so PD may rise
+and fall only while CLK is high: a PD rise while CLK is low is an extra rising
+edge at every input register, the timing block and the sequencer, and a PD
+rise just after CLK falls is a runt pulse. The wake edge is the first rising
+CLK edge after PD falls. CE is gated by READY, latched through the high clock
+phase, so an access presented before READY rises is ignored, a write included.
+
 ## 2 Results
 
 Every figure below is from the schematic with estimated wire loads, because
@@ -76,8 +84,8 @@ signoff/pending with their reason.
 | trip_margin (%) | at least 10, 200 samples | | | 0 (23 of 180 under 10, 20 without a figure) | | | open |
 | read_snm, hold_snm (mV, mean - 3 sigma) | at least 60 | | | 136.9, 278.4 (125 C) | | | met, hold on a stand-in |
 | mc_failures | 0 | | 0 | 0 | | | met |
-| power_active (uW), `signoff sim` | at most 400 | 306.0 | | | | | open |
-| power_down (uA), `signoff sim` | at most 1 | 1.063 | | | | | open |
+| power_active (uW), `signoff sim` | at most 400 | 306.0, earlier netlist, before the hold and the PD delay | | | | | open |
+| power_down (uA), `signoff sim` | at most 1 | 1.063, earlier netlist, before the hold and the PD delay | | | | | open |
 | model_agreement | 15% | | | | | | not built |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, +0.075, +0.060 | | | | | met |
@@ -96,9 +104,11 @@ source shown to deliver its charge. The charge grid on a settled column, the
 cases before an access edge and before PD, the pairs, the clear cases and
 part of the grid struck with a bias-dependent source (design notes 4.32)
 print one line a class in `make strike`. Of the 145 misses over the five
-corners, 134 are ground-side flips, lost while the ground rail settles after
-the bypass opens or after a column's own bypass pulse (design notes 4.30 and
-4.31). Opening the bypass at the falling edge of each access cycle took
+corners, 134 are ground-side flips. A ground-side flip is lost in the tens
+of nanoseconds in which the ground rail settles after the bypass opens or
+after a column's own bypass pulse (design notes 4.30 and 4.31), and at
+slow_cold, as at fs_hot, one on a long-settled column can also flag later
+than 5 ns. Opening the bypass at the falling edge of each access cycle took
 typical to no miss, but it set false flags in the pattern at typical and the
 cold corners, so it was set aside (design notes 4.31).
 
